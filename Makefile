@@ -1,0 +1,39 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sparam noise stability power function function_open monitor isolation loopback
+
+include mk/decoder.mk
+
+.PHONY: all deps netlists gmid typical check test signoff clean
+
+all: deps netlists typical
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+
+netlists: build/mode_decoder.spice
+
+gmid: build/gmid/sg13_lv_nmos_tt.csv
+
+build/gmid/sg13_lv_nmos_tt.csv: scripts/gmid_sweep.py
+	$(PYTHON) scripts/gmid_sweep.py --out $@
+
+# Every bench of the whole IP at the typical corner, then the results table
+typical: netlists
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/tauna.toml $$bench --corner tt > build/typical.$$bench.log 2>&1 || { cat build/typical.$$bench.log; exit 1; }; \
+	  head -n 1 build/typical.$$bench.log; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: deps netlists test signoff
+
+clean:
+	rm -rf build

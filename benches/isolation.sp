@@ -1,0 +1,55 @@
+TAUNA detector taps: isolation of the idle tap and transfer of the selected one at 4 GHz
+.include board.spice
+
+* The detector alone, so the amplifier's reverse path does not mix into the
+* idle tap's leak. Each tap node sits behind 50 ohm || 50 ohm, as rfin does.
+vsup vsup 0 {vdd}
+xdet rfin rfout vdet ref_on ref_off thru_on thru_off loop_on loop_off vsup 0 detector
+rmeter vdet 0 10meg
+cmeter vdet 0 10p
+
+* REFERENCE SETTING
+vref_on ref_on 0 {vdd}
+vref_off ref_off 0 0
+vthru_on thru_on 0 0
+vthru_off thru_off 0 {vdd}
+vloop_on loop_on 0 {vdd}
+vloop_off loop_off 0 0
+
+vin_ref src_ref 0 dc 0 ac 0
+rin_ref src_ref rfin 25
+vin_thru src_thru 0 dc 0 ac 1
+rin_thru src_thru rfout 25
+
+.control
+op
+let supply = v(vsup)
+set supply_v = $&supply
+
+* Idle through tap, driven from rfout
+ac lin 1 4g 4g
+let isolation_db = -db(v(xdet.det_in) / v(rfout))
+print isolation_db
+
+* Selected reference tap, driven from rfin
+alter vin_thru ac = 0
+alter vin_ref ac = 1
+ac lin 1 4g 4g
+let tap_ref_gain = mag(v(xdet.det_in) / v(rfin))
+print tap_ref_gain
+
+* Through setting: idle reference tap and selected through tap
+alter vref_on dc = 0
+alter vref_off dc = $supply_v
+alter vthru_on dc = $supply_v
+alter vthru_off dc = 0
+ac lin 1 4g 4g
+let isolation_ref_db = -db(v(xdet.det_in) / v(rfin))
+print isolation_ref_db
+alter vin_ref ac = 0
+alter vin_thru ac = 1
+ac lin 1 4g 4g
+let tap_thru_gain = mag(v(xdet.det_in) / v(rfout))
+print tap_thru_gain
+.endc
+.end

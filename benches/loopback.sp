@@ -1,0 +1,68 @@
+TAUNA loopback: off-state S21 from .ac, then the three detector readings in one transient
+.include board.spice
+
+.param ton=25n tsw=172n
+
+vsup vsup 0 {vdd}
+xboard rfin rfout tin tm0 tm1 vdet imon vsup board
+
+* TEST-STATE PINS
+* Reference setting (tm1 tm0 = 10) from the start, through setting (01) from tsw.
+* voff_tm1 pulls tm1 to 0 for the .ac run, so S21 is taken in the off state.
+vtm0 tm0_drv 0 pwl(0 0 {tsw} 0 {tsw + 1n} {vdd})
+rtm0 tm0_drv tm0 1k
+vtm1 tm1_src 0 pwl(0 {vdd} {tsw} {vdd} {tsw + 1n} 0)
+voff_tm1 tm1_drv tm1_src {-vdd}
+rtm1 tm1_drv tm1 1k
+
+* TESTER TONE
+* -30 dBm available from 50 ohm, gated off until ton
+vtone tone 0 dc 0 sin(0 20m 4g {ton})
+rtone tone tin 50
+
+* LNA PORTS
+* rfin keeps its 50 ohm source, which carries the .ac stimulus only
+vrf rf_src 0 dc 0 ac 1
+rrf rf_src rfin 50
+rload rfout 0 50
+
+.control
+* OFF-STATE S21
+ac lin 1 4g 4g
+let s21_ac_db = db(2 * v(rfout))
+print s21_ac_db
+
+* READINGS
+* Windows of 40 tone periods. The tone settles for 5 time constants of the
+* detector average before Vr, the switch for 7.5 before Vt, both under 1% of Vr - V0.
+alter voff_tm1 dc = 0
+tran 8p 388n 0 8p
+meas tran v0 avg v(vdet) from=2n to=22n
+meas tran vr avg v(vdet) from=160n to=170n
+meas tran vt avg v(vdet) from=375n to=385n
+meas tran v0_start find v(vdet) at=2n
+meas tran v0_end find v(vdet) at=22n
+meas tran vr_start find v(vdet) at=160n
+meas tran vr_end find v(vdet) at=170n
+meas tran vt_start find v(vdet) at=375n
+meas tran vt_end find v(vdet) at=385n
+let v0_drift_uv = (v0_end - v0_start) * 1e6
+let vr_drift_uv = (vr_end - vr_start) * 1e6
+let vt_drift_uv = (vt_end - vt_start) * 1e6
+let reading_ref_mv = abs(vr - v0) * 1e3
+let reading_thru_mv = abs(vt - v0) * 1e3
+print v0_drift_uv vr_drift_uv vt_drift_uv reading_ref_mv reading_thru_mv
+meas tran rfin_rms rms v(rfin) from=160n to=170n
+meas tran rfout_rms rms v(rfout) from=375n to=385n
+let rfin_amp_mv = rfin_rms * sqrt(2) * 1e3
+let rfout_amp_mv = rfout_rms * sqrt(2) * 1e3
+print rfin_amp_mv rfout_amp_mv
+* Drop across the detector's rppd load, its current times the load
+let det_load = v(xboard.xdut.xcore.xdet.load_top) - v(xboard.xdut.xcore.xdet.drain)
+meas tran det_load_v0 avg det_load from=2n to=22n
+meas tran det_load_vt avg det_load from=375n to=385n
+let time_points = length(time)
+print time_points
+rusage cputime
+.endc
+.end

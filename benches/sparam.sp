@@ -1,0 +1,49 @@
+TAUNA two-port S-parameters, test state off
+.include board.spice
+
+vsup vsup 0 {vdd}
+xboard rfin rfout tin tm0 tm1 vdet imon vsup board
+vtm0 tm0_drv 0 0
+rtm0 tm0_drv tm0 1k
+vtm1 tm1_drv 0 0
+rtm1 tm1_drv tm1 1k
+rtin tin 0 50
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+* OFF-STATE LOADING OF THE TEST CIRCUITRY
+* The coupler and detector alone, off, driven on rfin and rfout
+xcpl_alone tin_alone rfin_alone lo_alone vsup 0 coupler
+xdet_alone rfin_alone rfout_alone vdet_alone lo_alone vsup lo_alone vsup lo_alone vsup vsup 0 detector
+vlo_alone lo_alone 0 0
+rtin_alone tin_alone 0 50
+rvdet_alone vdet_alone 0 10meg
+vac_rfin rfin_alone 0 dc 0 ac 1
+vac_rfout rfout_alone 0 dc 0 ac 0
+
+.control
+sp lin 37 3.1g 4.9g
+let s11_db = db(s_1_1)
+let s21_db = db(s_2_1)
+meas sp s21_min_db min s21_db
+meas sp s11_max_db max s11_db
+let s11_re = real(s_1_1)
+let s11_im = imag(s_1_1)
+let one_plus_s11_db = db(1 + s_1_1)
+meas sp s11_re_4g find s11_re at=4g
+meas sp s11_im_4g find s11_im at=4g
+meas sp one_plus_s11_4g_db find one_plus_s11_db at=4g
+meas sp s21_4g_db find s21_db at=4g
+
+ac lin 1 4g 4g
+let c_rfin = imag(-i(vac_rfin)) / (2 * pi * 4g)
+let cin_test_ff = c_rfin * 1e15
+print cin_test_ff
+alter vac_rfin ac = 0
+alter vac_rfout ac = 1
+ac lin 1 4g 4g
+let c_rfout = imag(-i(vac_rfout)) / (2 * pi * 4g)
+let cout_test_ff = c_rfout * 1e15
+print cout_test_ff
+.endc
+.end

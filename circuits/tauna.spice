@@ -1,0 +1,19 @@
+.include tauna_core.spice
+.include amplifier.spice
+.include bias.spice
+.include coupler.spice
+.include detector.spice
+.include pulldown.spice
+.include ../models/inductor_q10.spice
+.include ../build/mode_decoder.spice
+
+.subckt tauna rfin rfout src tin vdet imon iref tm0 tm1 vdd vss
+xcore rfin tee gate src drain peak rfout vb iref tin vdet imon tm0 tm1
++ loop_on loop_off thru_on thru_off ref_on ref_off mon_on vdd vss tauna_core
+xdec tm0 tm1 loop_on loop_off thru_on thru_off ref_on ref_off mon_on vdd vss mode_decoder
+
+* INDUCTORS OUTSIDE THE CORE
+xlg tee gate inductor_q10 l=3.5n
+xlb tee vb inductor_q10 l=3.8n
+xlload drain peak inductor_q10 l=5.8n
+.ends tauna
