@@ -9,12 +9,12 @@ rmeter vdet 0 10meg
 cmeter vdet 0 10p
 
 * REFERENCE SETTING
-vref_on ref_on 0 {vdd}
-vref_off ref_off 0 0
-vthru_on thru_on 0 0
-vthru_off thru_off 0 {vdd}
-vloop_on loop_on 0 {vdd}
-vloop_off loop_off 0 0
+* The decoder cells drive the tap gates, so the gate lines have their real impedance
+xdec tm0 tm1 loop_on loop_off thru_on thru_off ref_on ref_off mon_on vsup 0 mode_decoder
+vtm0 tm0_drv 0 0
+rtm0 tm0_drv tm0 1k
+vtm1 tm1_drv 0 {vdd}
+rtm1 tm1_drv tm1 1k
 
 vin_ref src_ref 0 dc 0 ac 0
 rin_ref src_ref rfin 25
@@ -39,10 +39,8 @@ let tap_ref_gain = mag(v(xdet.det_in) / v(rfin))
 print tap_ref_gain
 
 * Through setting: idle reference tap and selected through tap
-alter vref_on dc = 0
-alter vref_off dc = $supply_v
-alter vthru_on dc = $supply_v
-alter vthru_off dc = 0
+alter vtm0 dc = $supply_v
+alter vtm1 dc = 0
 ac lin 1 4g 4g
 let isolation_ref_db = -db(v(xdet.det_in) / v(rfin))
 print isolation_ref_db

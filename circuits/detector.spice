@@ -1,50 +1,61 @@
 .subckt detector rfin rfout vdet ref_on ref_off thru_on thru_off loop_on loop_off vdd vss
 
 * REFERENCE TAP
-xs1ref rfin ref_on ref_front vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xshref ref_front ref_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xctref ref_back ref_front cap_cmim w=12.9u l=12.9u
-xs2ref det_in ref_on ref_back vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xs1ref rfin ref_on ref_front vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 140 to 210 ohm, 3 fF junction idle
+xshref ref_front ref_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; idle shunt
+xctref ref_back ref_front cap_cmim w=12.9u l=12.9u ; 250 fF, bottom plate on front
+xs2ref det_in ref_on ref_back vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 320 ohm at bias, ss_cold
 
 * THROUGH TAP
-xs1thru rfout thru_on thru_front vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xs1thru rfout thru_on thru_front vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; same as reference tap
 xshthru thru_front thru_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xctthru thru_back thru_front cap_cmim w=12.9u l=12.9u
 xs2thru det_in thru_on thru_back vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* TAP GATE LINES
-xcdref ref_on vss cap_cmim w=10u l=10u
-xcdthru thru_on vss cap_cmim w=10u l=10u
+* TAP GATE DECOUPLING
+* The idle tap leaks from its node through the S1 overlap, its gate line and the S2 overlap into det_in.
+* These caps hold the gate lines at AC ground, which lifts the isolation from 50 to 67 dB behind a 2 kohm cell.
+xcdref ref_on vss cap_cmim w=10u l=10u ; 150 fF
+xcdthru thru_on vss cap_cmim w=10u l=10u ; 150 fF
 
 * GATE BIAS
-xmbias bias_top loop_off vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xrrep bias_top bias vss rppd w=0.5u l=192u
-xmrepcas bias bias rep_mid vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-xmrep rep_mid bias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xrgate bias det_in vss rppd w=0.5u l=19u
+* The replica is the detector pair at twice the width with half the load, so the detector drain
+* sits at the gate bias (0.27 V typical, 0.36 V at ss_cold) and leaves headroom for the follower.
+xmbias bias_top loop_off vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; enable, 5 mV drop
+xrrep bias_top bias vss rppd w=0.5u l=192u ; 98 kohm, half of load
+xmrepcas bias bias rep_mid vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 2x cascode
+xmrep rep_mid bias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 2x detector, 9.5 uA
+xrgate bias det_in vss rppd w=0.5u l=19u ; 10 kohm, no loss at 4 GHz
+* Hold the idle back plates at the gate bias, so a tap that closes does not pull charge from det_in.
 xrrefback bias ref_back vss rppd w=0.5u l=19u
 xrthruback bias thru_back vss rppd w=0.5u l=19u
 
 * SQUARE-LAW DETECTOR
-xrload vdd drain vss rppd w=0.5u l=385u
-xmcas drain bias mid vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmdet mid det_in vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmload load_top loop_off vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; enable, half of bias enable
+xrload load_top drain vss rppd w=0.5u l=385u ; 196 kohm, 0.78 to 0.98 V drop
+* Md alone has an output resistance near the load (low VA in weak inversion), which halved the reading.
+xmcas drain bias mid vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; cascode, Md drain 66 to 85 mV
+xmdet mid det_in vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 4.7 uA, gm/Id 21 to 31
 
 * AVERAGE
-xravg drain average vss rppd w=0.5u l=96u
-xcavg average vss cap_cmim w=5.4u l=5.4u
+xravg drain average vss rppd w=0.5u l=96u ; 49 kohm, ripple pole
+xcavg average vss cap_cmim w=5.4u l=5.4u ; 45 fF, tau 21 to 29 ns with parasitics
 
 * FOLLOWER
-xmfol vss average vdet vdet sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xmsrc vdet follower_bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmfol vss average vdet vdet sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; 1.6 to 2.7 mS, body on source
+xmsrc vdet follower_bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 100 to 170 uA, 4:1 mirror
 xmdiode follower_bias follower_bias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xrfol follower_bias follower_low vss rppd w=0.5u l=46u
-xmfolen follower_low loop_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmfoloff follower_bias loop_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrfol follower_bias follower_low vss rppd w=0.5u l=31u ; 27 to 43 uA reference
+xmfolen follower_low loop_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; enable
+xmfoloff follower_bias loop_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror off when idle
 
 * WIRE ESTIMATES
+xcwrfin rfin vss cparasitic c=2f
+xcwrfout rfout vss cparasitic c=2f
 xcwdet det_in vss cparasitic c=3f
 xcwrb ref_back vss cparasitic c=2f
 xcwtb thru_back vss cparasitic c=2f
+xcwdrain drain vss cparasitic c=3f
+xcwavg average vss cparasitic c=2f
 
 .ends detector

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed against the specification and its locked limits before any
+design work, in three passes (ordinary operation; limits, errors and state changes;
+the budgets), and a second time later by reading the plan and the specification.
+Nothing was simulated in either review. Each finding below was then taken to the
+design, and the last column names the bench or test in this project that now shows
+it. Benches are in ``benches/`` and run through ``signoff``. A row of the project's
+own is a ``[[spec]]`` entry in ``signoff/tauna.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The loopback reads S21/(1 + S11), and bounding only \|S11\| lets two
+       corners that both meet it leave several dB of residual after calibration.
+     - The complex shift of S11 at 4 GHz is budgeted, with tt centred between
+       ss_hot and ff_cold.
+     - The sparam bench prints s11_re_4g, s11_im_4g and one_plus_s11_4g_db at
+       every corner, beside loopback.error_db.
+   * - R2
+     - serious
+     - In the reference setting the idle through tap sits on rfout, 8 to 14 dB
+       above rfin, and 30 dB of isolation leaves up to 0.9 dB of error.
+     - Series-shunt-series taps with at least 45 dB of isolation.
+     - The isolation bench drives the idle tap's node and prints isolation_db and
+       isolation_ref_db (own rows tap_isolation, tap_isolation_ref).
+   * - R3
+     - fatal
+     - With the detector biased only in the loopback codes, V0 had no valid state,
+       and enabling it at the start of the tone-off segment left a large unsettled
+       error.
+     - V0 is read in the reference setting with the tone gated off, and the
+       transient starts at that operating point.
+     - The loopback bench prints v0_drift_uv, vr_drift_uv, vt_drift_uv and the
+       detector load drop det_load_v0 and det_load_vt.
+   * - R4
+     - serious
+     - A monitor with a grounded source and a drain at another voltage than M1's
+       read 1:60 to 1:77.
+     - M4 is M1/100 with an M2/100 cascode that is also its switch. With the bond
+       wire's loss modelled as in case 1 below, M1's source has milliohms at DC, so
+       M4's source is grounded like M3's.
+     - The monitor bench prints the ratio I(M1)/I(imon) (own row monitor_ratio,
+       90 to 110).
+   * - R5
+     - serious
+     - Standard cells have no pull-down, so open pins left the test state
+       undefined.
+     - Pull-downs are kit devices in tauna_core (circuits/pulldown.spice).
+     - The function_open bench leaves tm0 and tm1 open (own row
+       function_open_pins at tt and ff_cold). The reset test on the RTL and the
+       netlist comes with the logic testbench, which is pending.
+   * - R6
+     - serious
+     - Cc of 0.5 pF and a cmim-first tap gave readings under 1 mV with no term for
+       numerical error.
+     - Cc of 1 pF, S_inj of at most 25 ohm, the series switch first in each tap,
+       tap transfer of at least 0.65 and readings of at least 0.5 mV.
+     - The loopback bench prints rfin_amp_mv, reading_ref_mv and reading_thru_mv
+       (own rows). The sparam bench prints cin_test_ff and cout_test_ff. The step
+       and tolerance halving is recorded in the design notes.
+   * - R7
+     - serious
+     - A meter-loaded RC average needed about 1.2 million points a run.
+     - An internal RC average of 20 to 50 ns and an on-chip follower.
+     - Own row loopback_points (at most 200 thousand). Points and CPU time at tt
+       are recorded in the design notes.
+   * - R8
+     - serious
+     - ngspice takes the source's noise at the corner temperature, so a noise
+       figure read at 85 C is low.
+     - The source resistor is noiseless and its 290 K noise is added by hand.
+     - The noise bench reads a matched 6 dB attenuator by the same method against
+       its known noise figure at the corner temperature (own row noise_method).
+   * - R9
+     - minor
+     - A 1 nH bond wire with M1 at gm/ID 12 left S21 near 9 dB.
+     - Lbond is a design value (0.7 nH), and M1 runs near gm/ID 8.
+     - The sparam bench at tt.
+   * - R10
+     - minor
+     - The resonance of Lbond with the src pad could not be settled by hand.
+     - The stability sweep runs at 100 points a decade.
+     - The stability rows at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - Holding the bond wire's 4 GHz loss down to DC gave it 2.5 ohm where a real
+       wire has about 0.05 ohm, and mirror resistors then matched a resistance that
+       silicon does not have. On silicon M1 would carry about 15 mA and the monitor
+       would read 1:124.
+     - models/bondwire.spice gives the wire its Q of 10 at 4 GHz through a
+       parallel resistor and its own 50 mohm per nH at DC. The Rbond resistors
+       under M3 and M4 are left out.
+     - Own rows cascode_current (at most 14 mA) and monitor_ratio, on benches whose
+       bond wire has no fictitious DC loss.
+   * - 2
+     - serious
+     - An .ac S21 taken in the reference setting sees the coupler on rfin and reads
+       about 2 dB below the operating S21, and K then hides the difference at
+       typical.
+     - The loopback deck holds tm1 at 0 for its .ac run, so S21 is taken in the
+       off state at each corner and seed, and K is derived from that value.
+     - The loopback bench (s21_ac_db in the off state) and
+       scripts/derive_k.py.
+   * - 3
+     - serious
+     - The tap switches on rfin and rfout need 0 V DC, so a biased neighbour
+       stage would starve the first series switch and collapse the reading.
+     - The port table in the README says that rfin, rfout and tin must be at
+       0 V DC in loopback, with an external DC block and DC return where the
+       neighbouring stage is biased.
+     - No bench applies a biased neighbour. The requirement stands in the port
+       table.
