@@ -5,9 +5,9 @@ BENCHES := sparam noise stability power function function_open monitor isolation
 
 include mk/decoder.mk
 
-.PHONY: all deps netlists gmid typical check test signoff clean
+.PHONY: all deps netlists gmid typical calibrate check test signoff clean
 
-all: deps netlists typical
+all: deps netlists gmid typical
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
@@ -25,6 +25,12 @@ typical: netlists
 	  signoff sim signoff/tauna.toml $$bench --corner tt > build/typical.$$bench.log 2>&1 || { cat build/typical.$$bench.log; exit 1; }; \
 	  head -n 1 build/typical.$$bench.log; \
 	done
+
+# K from the loopback bench at tt, written to tauna/calibration.toml with the run that made it
+calibrate: netlists
+	signoff sim signoff/tauna.toml loopback --corner tt --samples 0 --out build/calibrate
+	$(PYTHON) scripts/derive_k.py --run "signoff sim signoff/tauna.toml loopback --corner tt --samples 0 ($$(git rev-parse --short HEAD))" \
+	  build/calibrate/spec/loopback/tt/run.log
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -36,7 +36,7 @@ print s21_ac_db
 * Windows of 40 tone periods. Vr starts 150 ns after the tone and Vt 225 ns after
 * the switch, where the slowest corner has settled to 1% of Vr - V0.
 alter voff_tm1 dc = 0
-tran 8p 425n 0 8p
+tran 10p 425n 0 10p
 meas tran v0 avg v(vdet) from=2n to=22n
 meas tran vr avg v(vdet) from=175n to=185n
 meas tran vt avg v(vdet) from=412n to=422n

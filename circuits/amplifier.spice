@@ -1,12 +1,13 @@
 .subckt amplifier rfin tee gate src drain peak rfout vdd vss
 * INPUT DC BLOCK, SERIES ARM OF THE TEE
-* With Lb it lifts 50 ohm to the gate branch's real part, omega_T Lbond near 150 ohm
+* With Lb it lifts 50 ohm to the gate branch's real part, omega_T Lbond near 130 ohm
 xc1 rfin tee cap_cmim w=30u l=30u $ 1.35 pF
 
 * CASCODE PAIR
-* gm/ID 8 at 0.13 um, 36 uA/um, VGS 0.66 V: 336 um carries 12 mA and resonates with Lg + Lbond near 4 GHz
+* Sized at gm/ID 8.7 at 0.13 um, 35 uA/um, VGS 0.63 V, fT 29 GHz (gm/ID table, tt, VDS 0.6 V).
+* 336 um carries 11.8 mA, and its Cgs resonates with Lg + Lbond near 4 GHz.
 xm1 casc gate src vss sg13_lv_nmos w=336u l=0.13u ng=112 as=64.74p ad=63.84p ps=385.2u pd=378.6u
-* Half of M1, to keep drain capacitance low; its VGS leaves M1 0.30 V at ss_cold
+* Half of M1 to keep drain capacitance low, gm/ID 6.5 at 70 uA/um. Its VGS leaves M1 0.30 V at ss_cold.
 xm2 drain vdd casc vss sg13_lv_nmos w=168u l=0.13u ng=56 as=32.82p ad=31.92p ps=195.9u pd=189.3u
 
 * SHUNT-PEAKED LOAD AND OUTPUT COUPLING

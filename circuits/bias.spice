@@ -1,6 +1,6 @@
 .subckt bias iref vb imon mon_on vdd vss
 * MIRROR REFERENCE
-* M1/56 with M1's 3 um fingers. It sits 0.25 V above M1's drain, so 240 uA
+* M1/56 with M1's 3 um fingers, gm/ID 8.2 at 40 uA/um. Its drain sits 0.25 V above M1's, so 240 uA
 * sets 11.8 mA rather than 13.4 mA in M1.
 xm3 iref iref vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
