@@ -21,10 +21,15 @@ build/gmid/sg13_lv_nmos_tt.csv: scripts/gmid_sweep.py
 
 # Every bench of the whole IP at the typical corner, then the results table
 typical: netlists
+	@mkdir -p build
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/tauna.toml $$bench --corner tt > build/typical.$$bench.log 2>&1 || { cat build/typical.$$bench.log; exit 1; }; \
+	  signoff sim signoff/tauna.toml $$bench --corner tt --samples 0 --out build/typical/$$bench > build/typical.$$bench.log 2>&1 \
+	    || { cat build/typical.$$bench.log; exit 1; }; \
 	  head -n 1 build/typical.$$bench.log; \
 	done
+	@echo; echo "Rows at tt, schematic:"
+	@head -n 2 build/typical/sparam/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/typical/$$bench/spec/table.md; done
 
 # K from the loopback bench at tt, written to tauna/calibration.toml with the run that made it
 calibrate: netlists

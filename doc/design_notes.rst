@@ -50,10 +50,75 @@ and the first converter refused readings below V0. The gain formula needs only
 that both readings move the same way from V0, so the converter now accepts either
 sign and refuses a zero or mixed-sign pair (tests/test_loopback.py).
 
-Loopback run time
------------------
+Detector reading halved by its own output resistance
+----------------------------------------------------
+
+The first detector put its 10/0.5 um square-law device straight under the 196 kohm
+rppd load. In weak inversion that device's output resistance is near 160 kohm,
+so the load shared its signal current and the reading came out about half of the
+square-law value. A 40/1 um cascode, its gate on the detector bias, now holds the
+detector drain at 66 to 85 mV, and the load takes the whole current change (detector
+block transient at each corner).
+
+Idle tap leaking through its gate line
+--------------------------------------
+
+With the series-shunt-series tap alone, the idle through tap reached det_in at
+only 50 dB below rfout once its gates were driven from 2 kohm, as a standard cell
+drives them. The signal crossed the first switch's overlap into the gate line and
+left through the second switch's overlap. A 150 fF cmim on each tap's gate line
+holds it at AC ground, and the isolation bench, which drives the gates from the
+decoder cells, now reads 72.7 dB at tt (``signoff sim signoff/tauna.toml isolation
+--corner tt``).
+
+Loopback windows and numerical error
+------------------------------------
 
 The first loopback transient ran 495 ns with a 4 ps step, 123,766 time points at
-about 1.4 ms a point, so one run took near 3 minutes of CPU. The windows now
-settle for what 1% of the smallest reading needs (5 time constants after the tone
-turns on, 7.5 after the switch), and the step is 8 ps (31 points a tone period).
+about 1.4 ms of CPU a point, so one run took near 3 minutes. The detector block then
+showed that the slowest corner needs 141 ns after the tone turns on (ss_cold) and
+186 ns after the switch (ss_hot) to settle to 1% of Vr - V0. The windows now start
+150 ns after the tone and 225 ns after the switch, and the run stops at 425 ns.
+
+Halving the step and reltol then moved Vt - V0 by 2.5% under Gear integration
+(18.19 mV at 8 ps and reltol 1e-4, 18.64 mV at 4 ps and 5e-5). Gear damps the
+4 GHz swing at rfout, and the through reading follows the swing squared. The
+trapezoidal rule does not damp it. All benches now run with the default trapezoidal
+rule and reltol 1e-4, and the loopback step is 10 ps (25 points a tone period).
+
+The halving was run once at tt on the deck that signoff writes, with ngspice
+alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Vr - V0 (mV)
+     - Vt - V0 (mV)
+     - Time points
+     - CPU (s)
+   * - trapezoidal, 10 ps, reltol 1e-4 (the bench)
+     - -1.0696
+     - -18.605
+     - 43,190
+     - 75.9
+   * - trapezoidal, 5 ps, reltol 5e-5
+     - -1.0747
+     - -18.758
+     - 85,017
+     - 152.8
+   * - Gear, 8 ps, reltol 1e-4 (before)
+     - -1.0790
+     - -18.188
+     - 60,051
+     - 121.5
+   * - Gear, 4 ps, reltol 5e-5
+     - -1.0751
+     - -18.639
+     - 106,460
+     - 179.6
+
+Halving moves the bench's Vr - V0 by 0.47% and Vt - V0 by 0.82%, both inside the
+1% budget. One tt run takes 43,190 time points and 75.9 s of CPU, inside the
+plan's 200 thousand points and 90 s. The CPU time is measured with ``/usr/bin/time``
+on ngspice alone. The two Gear rows are those of the whole ``signoff sim`` call.

@@ -62,7 +62,39 @@ stage is biased, it needs an external DC block and a DC return to ground.
 Every figure below is schematic, with junction areas and wire-load estimates, from
 the run named in its column. The binding limits are the specification's.
 
-RESULTS_TABLE
+Each figure is the worst over the band or sweep that its row names. The runs are
+`signoff sim signoff/tauna.toml BENCH --corner CORNER --samples 0` on commit
+058cb91 (2026-12-23), and the mismatch column is `--corner tt --samples 20` of the
+loopback bench on the same commit. `signoff run` in CI repeats all of them.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch, 20 samples |
+|---|---|---|---|---|---|---|
+| S21, 3.1 to 4.9 GHz, lowest (dB) | at least 8 | 10.66 | 9.99 | 10.62 | 11.09 | |
+| S11, 3.1 to 4.9 GHz, highest (dB) | at most -7 | -22.6 | -22.4 | -22.3 | -21.5 | |
+| S11 at 4 GHz | (plan: within 0.08 of tt) | 0.024 - j0.064 | 0.006 - j0.055 | 0.024 - j0.060 | 0.023 - j0.080 | |
+| 20 log\|1 + S11\| at 4 GHz (dB) | | 0.226 | 0.061 | 0.220 | 0.222 | |
+| noise figure, 3.1 to 4.9 GHz, highest (dB) | at most 4.5 | 1.70 | 1.99 | 1.35 | 1.39 | |
+| noise figure at 4 GHz (dB) | stretch: at most 3.5 at tt | 1.45 | 1.77 | 1.18 | 1.15 | |
+| K, 10 MHz to 20 GHz, lowest | above 1 | 1.64 | 1.73 | 1.75 | 1.60 | |
+| \|delta\|, 10 MHz to 20 GHz, highest | below 1 | 0.99965 | 0.99966 | 0.99966 | 0.99964 | |
+| supply power, test state off (mW) | at most 20 at tt | 14.49 | 12.94 | 12.74 | 16.06 | |
+| M1 current (mA) | (plan: at most 14) | 11.83 | 11.11 | 10.94 | 12.51 | |
+| whole-circuit gain, -30 dBm at 4 GHz (dB) | at least 8 | 12.74 | 12.06 | 12.68 | 13.22 | |
+| the same with tm0 and tm1 open (dB) | at least 8 (own) | 12.74 | | | 13.22 | |
+| loopback error after K (dB) | within 2 | 0 (K is set here) | 0.16 | 0.01 | -0.02 | -0.14 to 0.06, sigma 0.059 (stretch: at most 0.4) |
+| rfin amplitude in loopback (mV) | at least 4.5 (own) | 4.75 | 4.59 | 4.80 | 4.74 | |
+| \|Vr - V0\| (mV) | at least 0.5 (own) | 1.07 | 0.71 | 1.56 | 1.53 | |
+| \|Vt - V0\| (mV) | at least 0.5 (own) | 18.6 | 10.9 | 26.7 | 29.6 | |
+| idle tap isolation at 4 GHz (dB) | at least 45 (own) | 72.7 | 71.0 | 70.1 | 73.8 | |
+| tap transfer at 4 GHz | at least 0.65 (own) | 0.754 | 0.743 | 0.722 | 0.744 | |
+| monitor ratio I(M1)/I(imon) | 90 to 110 (own) | 98.2 | 98.4 | 98.0 | 98.0 | |
+| test circuitry on rfin, off (fF) | (plan: at most 70) | 36.0 | 37.3 | 36.9 | 35.0 | |
+| test circuitry on rfout, off (fF) | (plan: at most 15) | 4.9 | 5.2 | 5.1 | 4.7 | |
+
+K = 0.344 dB was derived from the tt run of the loopback bench (`make calibrate`),
+so the tt loopback error is zero by construction. Input compression, the model's
+agreement with the transistors, and the decoder's testbench and flow rows are not
+built yet and stand in `signoff/pending`.
 
 ## Tools
 
