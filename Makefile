@@ -3,6 +3,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise stability power function function_open monitor isolation loopback
 
+.DEFAULT_GOAL := all
+
 include mk/decoder.mk
 
 .PHONY: all deps netlists gmid typical calibrate check test signoff clean
