@@ -64,7 +64,10 @@ meas tran det_top_vt avg v(xboard.xdut.xcore.xdet.load_top) from=412n to=422n
 meas tran det_drain_vt avg v(xboard.xdut.xcore.xdet.drain) from=412n to=422n
 let det_load_v0 = det_top_v0 - det_drain_v0
 let det_load_vt = det_top_vt - det_drain_vt
-print det_load_v0 det_load_vt
+* Current through the load at its drawn 196 kohm, which leaves out the resistor corner
+let det_current_v0_ua = det_load_v0 / 196k * 1e6
+let det_current_vt_ua = det_load_vt / 196k * 1e6
+print det_load_v0 det_load_vt det_current_v0_ua det_current_vt_ua
 let time_points = length(time)
 print time_points
 .endc

@@ -43,8 +43,9 @@ First review
        error.
      - V0 is read in the reference setting with the tone gated off, and the
        transient starts at that operating point.
-     - The loopback bench prints v0_drift_uv, vr_drift_uv, vt_drift_uv and the
-       detector load drop det_load_v0 and det_load_vt.
+     - The loopback bench prints v0_drift_uv, vr_drift_uv, vt_drift_uv, the
+       detector load drop and the detector current in the V0 and Vt windows
+       (4.72 and 4.82 uA at tt).
    * - R4
      - serious
      - A monitor with a grounded source and a drain at another voltage than M1's

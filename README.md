@@ -24,6 +24,48 @@ circuit lets a tester measure the gain with one CW tone and a DC voltmeter.
         square-law MOS, rppd load, RC average --- follower --- vdet
 ```
 
+## Results
+
+Every figure below is schematic, with junction areas and wire-load estimates.
+The binding limits are the specification's. A limit marked (own) is a row of the
+project's configuration, and one marked (plan) is a budget that no row holds.
+Each figure is the worst over the band or sweep that its row names. All come from
+one run of `signoff run signoff/tauna.toml` (by `make check` in `.ci/run`, in a fresh
+clone of commit 14b079c on 2026-12-23), whose logs are in
+`build/signoff/tauna/spec/`. The mismatch column is the loopback bench's 20
+fixed-seed samples at tt in the same run.
+
+| figure (schematic) | limit | tt | ss_hot | ss_cold | ff_cold | mismatch, 20 samples |
+|---|---|---|---|---|---|---|
+| S21, 3.1 to 4.9 GHz, lowest (dB) | at least 8 | 10.66 | 9.99 | 10.62 | 11.09 | |
+| S11, 3.1 to 4.9 GHz, highest (dB) | at most -7 | -22.6 | -22.4 | -22.3 | -21.5 | |
+| S11 at 4 GHz | (plan: within 0.08 of tt) | 0.024 - j0.064 | 0.006 - j0.055 | 0.024 - j0.060 | 0.023 - j0.080 | |
+| 20 log\|1 + S11\| at 4 GHz (dB) | | 0.226 | 0.061 | 0.220 | 0.222 | |
+| noise figure, 3.1 to 4.9 GHz, highest (dB) | at most 4.5 | 1.70 | 1.99 | 1.35 | 1.39 | |
+| noise figure at 4 GHz (dB) | stretch: at most 3.5 at tt | 1.45 | 1.77 | 1.18 | 1.15 | |
+| K, 10 MHz to 20 GHz, lowest | above 1 | 1.64 | 1.73 | 1.75 | 1.60 | |
+| \|delta\|, 10 MHz to 20 GHz, highest | below 1 | 0.99965 | 0.99966 | 0.99966 | 0.99964 | |
+| supply power, test state off (mW) | at most 20 at tt | 14.49 | 12.94 | 12.74 | 16.06 | |
+| M1 current (mA) | (plan: at most 14) | 11.83 | 11.11 | 10.94 | 12.51 | |
+| whole-circuit gain, -30 dBm at 4 GHz (dB) | at least 8 | 12.74 | 12.06 | 12.68 | 13.22 | |
+| the same with tm0 and tm1 open (dB) | at least 8 (own) | 12.74 | | | 13.22 | |
+| loopback error after K (dB) | within 2 | 0 (K is set here) | 0.16 | 0.01 | -0.02 | -0.14 to 0.06, sigma 0.059 (stretch: at most 0.4) |
+| rfin amplitude in loopback (mV) | at least 4.5 (own) | 4.75 | 4.59 | 4.80 | 4.74 | |
+| \|Vr - V0\| (mV) | at least 0.5 (own) | 1.07 | 0.71 | 1.56 | 1.53 | |
+| \|Vt - V0\| (mV) | at least 0.5 (own) | 18.6 | 10.9 | 26.7 | 29.6 | |
+| idle tap isolation at 4 GHz (dB) | at least 45 (own) | 72.7 | 71.0 | 70.1 | 73.8 | |
+| tap transfer at 4 GHz | at least 0.65 (own) | 0.754 | 0.743 | 0.722 | 0.744 | |
+| monitor ratio I(M1)/I(imon) | 90 to 110 (own) | 98.2 | 98.4 | 98.0 | 98.0 | |
+| test circuitry on rfin, off (fF) | (plan: at most 70) | 36.0 | 37.3 | 36.9 | 35.0 | |
+| test circuitry on rfout, off (fF) | (plan: at most 15) | 4.9 | 5.2 | 5.1 | 4.7 | |
+
+K = 0.344 dB was derived from the tt run of the loopback bench (`make calibrate`),
+so the tt loopback error is zero by construction. Input compression, the model's
+agreement with the transistors, and the decoder's testbench and flow rows are not
+built yet and stand in `signoff/pending`.
+
+## Test states
+
 The test state is set by two static pins, tm1 and tm0, decoded in SG13G2 standard
 cells and pulled down on chip.
 
@@ -56,45 +98,6 @@ G = 10 log10((Vt - V0)/(Vr - V0)) + K, where K is the constant in
 The tap switches sit directly on rfin and rfout, and the coupler's switch on tin.
 In loopback, rfin, rfout and tin must therefore be at 0 V DC. Where a neighbouring
 stage is biased, it needs an external DC block and a DC return to ground.
-
-## Results
-
-Every figure below is schematic, with junction areas and wire-load estimates, from
-the run named in its column. The binding limits are the specification's.
-
-Each figure is the worst over the band or sweep that its row names. The runs are
-`signoff sim signoff/tauna.toml BENCH --corner CORNER --samples 0` on commit
-058cb91 (2026-12-23), and the mismatch column is `--corner tt --samples 20` of the
-loopback bench on the same commit. `signoff run` in CI repeats all of them.
-
-| figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch, 20 samples |
-|---|---|---|---|---|---|---|
-| S21, 3.1 to 4.9 GHz, lowest (dB) | at least 8 | 10.66 | 9.99 | 10.62 | 11.09 | |
-| S11, 3.1 to 4.9 GHz, highest (dB) | at most -7 | -22.6 | -22.4 | -22.3 | -21.5 | |
-| S11 at 4 GHz | (plan: within 0.08 of tt) | 0.024 - j0.064 | 0.006 - j0.055 | 0.024 - j0.060 | 0.023 - j0.080 | |
-| 20 log\|1 + S11\| at 4 GHz (dB) | | 0.226 | 0.061 | 0.220 | 0.222 | |
-| noise figure, 3.1 to 4.9 GHz, highest (dB) | at most 4.5 | 1.70 | 1.99 | 1.35 | 1.39 | |
-| noise figure at 4 GHz (dB) | stretch: at most 3.5 at tt | 1.45 | 1.77 | 1.18 | 1.15 | |
-| K, 10 MHz to 20 GHz, lowest | above 1 | 1.64 | 1.73 | 1.75 | 1.60 | |
-| \|delta\|, 10 MHz to 20 GHz, highest | below 1 | 0.99965 | 0.99966 | 0.99966 | 0.99964 | |
-| supply power, test state off (mW) | at most 20 at tt | 14.49 | 12.94 | 12.74 | 16.06 | |
-| M1 current (mA) | (plan: at most 14) | 11.83 | 11.11 | 10.94 | 12.51 | |
-| whole-circuit gain, -30 dBm at 4 GHz (dB) | at least 8 | 12.74 | 12.06 | 12.68 | 13.22 | |
-| the same with tm0 and tm1 open (dB) | at least 8 (own) | 12.74 | | | 13.22 | |
-| loopback error after K (dB) | within 2 | 0 (K is set here) | 0.16 | 0.01 | -0.02 | -0.14 to 0.06, sigma 0.059 (stretch: at most 0.4) |
-| rfin amplitude in loopback (mV) | at least 4.5 (own) | 4.75 | 4.59 | 4.80 | 4.74 | |
-| \|Vr - V0\| (mV) | at least 0.5 (own) | 1.07 | 0.71 | 1.56 | 1.53 | |
-| \|Vt - V0\| (mV) | at least 0.5 (own) | 18.6 | 10.9 | 26.7 | 29.6 | |
-| idle tap isolation at 4 GHz (dB) | at least 45 (own) | 72.7 | 71.0 | 70.1 | 73.8 | |
-| tap transfer at 4 GHz | at least 0.65 (own) | 0.754 | 0.743 | 0.722 | 0.744 | |
-| monitor ratio I(M1)/I(imon) | 90 to 110 (own) | 98.2 | 98.4 | 98.0 | 98.0 | |
-| test circuitry on rfin, off (fF) | (plan: at most 70) | 36.0 | 37.3 | 36.9 | 35.0 | |
-| test circuitry on rfout, off (fF) | (plan: at most 15) | 4.9 | 5.2 | 5.1 | 4.7 | |
-
-K = 0.344 dB was derived from the tt run of the loopback bench (`make calibrate`),
-so the tt loopback error is zero by construction. Input compression, the model's
-agreement with the transistors, and the decoder's testbench and flow rows are not
-built yet and stand in `signoff/pending`.
 
 ## Tools
 
