@@ -53,8 +53,8 @@ First review
      - M4 is M1/100 with an M2/100 cascode that is also its switch. With the bond
        wire's loss modelled as in case 1 below, M1's source has milliohms at DC, so
        M4's source is grounded like M3's.
-     - The monitor bench prints the ratio I(M1)/I(imon) (own row monitor_ratio,
-       90 to 110).
+     - The monitor bench prints 100 I(imon)/I(M1) in percent (own row
+       monitor_ratio, 90 to 110) and the ratio I(M1)/I(imon).
    * - R5
      - serious
      - Standard cells have no pull-down, so open pins left the test state

@@ -55,9 +55,14 @@ fixed-seed samples at tt in the same run.
 | \|Vt - V0\| (mV) | at least 0.5 (own) | 18.6 | 10.9 | 26.7 | 29.6 | |
 | idle tap isolation at 4 GHz (dB) | at least 45 (own) | 72.7 | 71.0 | 70.1 | 73.8 | |
 | tap transfer at 4 GHz | at least 0.65 (own) | 0.754 | 0.743 | 0.722 | 0.744 | |
-| monitor ratio I(M1)/I(imon) | 90 to 110 (own) | 98.2 | 98.4 | 98.0 | 98.0 | |
+| monitor reading 100 I(imon)/I(M1) (%) | 90 to 110 (own) | 101.9 | 101.6 | 102.0 | 102.0 | |
+| monitor ratio I(M1)/I(imon) | | 98.2 | 98.4 | 98.0 | 98.0 | |
 | test circuitry on rfin, off (fF) | (plan: at most 70) | 36.0 | 37.3 | 36.9 | 35.0 | |
 | test circuitry on rfout, off (fF) | (plan: at most 15) | 4.9 | 5.2 | 5.1 | 4.7 | |
+
+The monitor reading in percent was added to the monitor bench after that run.
+Its figures are from `signoff sim signoff/tauna.toml monitor --corner CORNER` at each
+corner on the commit that added it, and they are the inverse of the ratio row.
 
 K = 0.344 dB was derived from the tt run of the loopback bench (`make calibrate`),
 so the tt loopback error is zero by construction. Input compression, the model's
