@@ -8,10 +8,12 @@ Load resistor twice its drawn value
 -----------------------------------
 
 The first amplifier drew Rload as rppd of 10 um by 0.385 um for 10 ohm, and the
-drain sat at 0.87 V at tt, a drop of 0.33 V against the 0.30 V budget. The cause
+drain sat at 0.87 V at tt in the deck that the match was searched with (a scratch
+deck, not kept), a drop of 0.33 V against the 0.30 V budget. The cause
 was rppd's head resistance, about 70 ohm um at each pair of contacts, which made
 the resistor 17 ohm. Rload is now 20 um wide and 0.4 um long (8.7 ohm), and the drop
-is 0.28 V at tt and 0.26 V at ss_cold (amplifier tuning runs at tt, ss_cold).
+is 0.28 V at tt and 0.26 V at ss_cold (drain_v of the power bench in ``signoff run
+signoff/tauna.toml`` on commit 14b079c).
 
 Monitor ratio after M1 was widened
 ----------------------------------
@@ -57,15 +59,15 @@ The first detector put its 10/0.5 um square-law device straight under the 196 ko
 rppd load. In weak inversion that device's output resistance is near 160 kohm,
 so the load shared its signal current and the reading came out about half of the
 square-law value. A 40/1 um cascode, its gate on the detector bias, now holds the
-detector drain at 66 to 85 mV, and the load takes the whole current change (detector
-block transient at each corner).
+detector drain at 66 to 85 mV, and the load takes the whole current change (a
+transient of the detector block alone at each corner, in a scratch deck not kept).
 
 Idle tap leaking through its gate line
 --------------------------------------
 
 With the series-shunt-series tap alone, the idle through tap reached det_in at
 only 50 dB below rfout once its gates were driven from 2 kohm, as a standard cell
-drives them. The signal crossed the first switch's overlap into the gate line and
+drives them (an .ac run of the detector block in a scratch deck, not kept). The signal crossed the first switch's overlap into the gate line and
 left through the second switch's overlap. A 150 fF cmim on each tap's gate line
 holds it at AC ground, and the isolation bench, which drives the gates from the
 decoder cells, now reads 72.7 dB at tt (``signoff sim signoff/tauna.toml isolation

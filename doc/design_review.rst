@@ -45,7 +45,8 @@ First review
        transient starts at that operating point.
      - The loopback bench prints v0_drift_uv, vr_drift_uv, vt_drift_uv, the
        detector load drop and the detector current in the V0 and Vt windows
-       (4.72 and 4.82 uA at tt).
+       (4.72 and 4.82 uA in ``signoff sim signoff/tauna.toml loopback --corner
+       tt`` on commit 4e524d0).
    * - R4
      - serious
      - A monitor with a grounded source and a drain at another voltage than M1's
