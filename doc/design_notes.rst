@@ -73,6 +73,17 @@ holds it at AC ground, and the isolation bench, which drives the gates from the
 decoder cells, now reads 72.7 dB at tt (``signoff sim signoff/tauna.toml isolation
 --corner tt``).
 
+Isolation bench with ideal gate drive
+-------------------------------------
+
+The first isolation bench drove the tap gates from ideal sources and read
+154.6 dB at tt (``signoff sim signoff/tauna.toml isolation --corner tt``). An
+ideal source holds a gate line at AC ground whatever leaks into it, so the
+figure said nothing about the chip. The bench now drives the gates from the
+decoder cells through their 1 kohm pin drivers, as the whole circuit does, and
+reads 72.7 dB at tt and 70.1 dB at ss_cold (``signoff run signoff/tauna.toml`` on
+commit 14b079c).
+
 Loopback windows and numerical error
 ------------------------------------
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification and its locked limits before any
 design work, in three passes (ordinary operation; limits, errors and state changes;
 the budgets), and a second time later by reading the plan and the specification.
-Nothing was simulated in either review. Each finding below was then taken to the
+Nothing was simulated in either review, so the figures in the failing cases
+were worked by hand from the plan. Each finding below was then taken to the
 design, and the last column names the bench or test in this project that now shows
 it. Benches are in ``benches/`` and run through ``signoff``. A row of the project's
 own is a ``[[spec]]`` entry in ``signoff/tauna.toml``.
