@@ -6,18 +6,29 @@ xc1 rfin tee cap_cmim w=30u l=30u $ 1.35 pF
 * CASCODE PAIR
 * Sized at gm/ID 8.7 at 0.13 um, 35 uA/um, VGS 0.63 V, fT 29 GHz (gm/ID table, tt, VDS 0.6 V).
 * 336 um carries 11.8 mA, and its Cgs resonates with Lg + Lbond near 4 GHz.
-xm1 casc gate src vss sg13_lv_nmos w=336u l=0.13u ng=112 as=64.74p ad=63.84p ps=385.2u pd=378.6u
+* 100 fingers of 3.36 um, so the mirror and monitor are whole fingers of it. Drains inner.
+xm1 casc gate src vss sg13_lv_nmos w=336u l=0.13u ng=100 as=64.85p ad=63.84p ps=381.3u pd=374u
 * Half of M1 to keep drain capacitance low, gm/ID 6.5 at 70 uA/um. Its VGS leaves M1 0.30 V at ss_cold.
-xm2 drain vdd casc vss sg13_lv_nmos w=168u l=0.13u ng=56 as=32.82p ad=31.92p ps=195.9u pd=189.3u
+xm2 drain vdd casc vss sg13_lv_nmos w=168u l=0.13u ng=50 as=31.92p ad=32.93p ps=187u pd=194.3u $ casc on the 25 inner strips
 
-* SHUNT-PEAKED LOAD AND OUTPUT COUPLING
-* 8.7 ohm plus Lload's 14.6 ohm keeps the drop at 0.28 V for M2's headroom
-xrload peak vdd vss rppd w=20u l=0.4u
-xc2 drain rfout cap_cmim w=25.8u l=25.8u $ 1.0 pF
+* SHUNT-PEAKED LOAD AND OUTPUT MATCH
+* Rload keeps the DC drop low for M2's headroom. Rshunt across Lload sets the real part at
+* the drain without a DC drop, and Lload with C2 matches it to 50 ohm across the band.
+xrload peak vdd vss rppd w=23u l=0.5u $ 8.7 ohm, l at the Rppd.e minimum
+xrshunt drain peak vss rppd w=2u l=2.8u $ 400 ohm, Q of the load about 2 over the band
+xc2 drain rfout cap_cmim w=22u l=22u $ 0.73 pF, series arm of the output L-match
+
+* DC RETURNS ON THE PORTS
+* Keep the tap switches at 0 V whatever the user's network. 5 kohm costs about 0.04 dB of NF.
+xrret_in rfin vss vss rppd w=0.5u l=9u
+xrret_out rfout vss vss rppd w=0.5u l=9u
 
 * SUPPLY DECOUPLING
-* Holds vdd against the supply bond wire
-xcdec vdd vss cap_cmim w=100u l=100u $ 15 pF
+* 15 pF split under the MIM.g area limit. Rdamp in series with one half damps the
+* resonance of the supply bond wire with the decap near 1.3 GHz (sqrt(L/C) about 8 ohm).
+xcdec_a vdd vss cap_cmim w=70u l=70u $ 7.4 pF
+xcdec_b vdd damp cap_cmim w=70u l=70u $ 7.4 pF
+xrdamp damp vss vss rppd w=23u l=0.5u $ 8.7 ohm
 
 * WIRE-LOAD ESTIMATES
 xcw_rfin rfin vss cparasitic c=15f

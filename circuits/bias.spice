@@ -1,8 +1,8 @@
 .subckt bias iref vb imon mon_on vdd vss
 * MIRROR REFERENCE
-* M1/56 with M1's 3 um fingers, gm/ID 8.2 at 40 uA/um. Its drain sits 0.25 V above M1's, so 240 uA
-* sets 11.8 mA rather than 13.4 mA in M1.
-xm3 iref iref vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* Two of M1's fingers, M1/50. Its drain sits 0.25 V above M1's, so 240 uA
+* sets about 11.8 mA rather than 12 mA in M1.
+xm3 iref iref vss vss sg13_lv_nmos w=6.72u l=0.13u ng=2 as=2.285p ad=1.277p ps=14.8u pd=7.48u
 
 * VB FILTER AND BYPASS
 * 5.2k into 7.4 pF puts the pole near 4 MHz, so M3's noise never reaches the gate.
