@@ -1,13 +1,13 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise stability power function function_open monitor isolation loopback
+BENCHES := sparam noise stability compression power function function_open monitor isolation loading loopback
 
 .DEFAULT_GOAL := all
 
 include mk/decoder.mk
 
-.PHONY: all deps netlists gmid typical calibrate check test signoff clean
+.PHONY: all deps netlists gmid typical calibrate crossings check test signoff clean
 
 all: deps netlists gmid typical
 
@@ -50,3 +50,15 @@ check: deps netlists test signoff
 
 clean:
 	rm -rf build
+
+# Every bench at the crossing corners, once, outside CI (doc/crossings.rst); make -j4 runs the corners together
+CROSSINGS := x_ss_cold_hv x_ff_hot_lv x_ss_hot_bcs x_ff_cold_wcs
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%: netlists
+	@mkdir -p build/crossings
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/crossings/tauna_crossings.toml $$bench --corner $* --samples 0 \
+	    --out build/crossings/$*/$$bench > build/crossings/$*.$$bench.log 2>&1; \
+	  grep -v '^Not a sign-off' build/crossings/$*.$$bench.log; \
+	done

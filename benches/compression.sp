@@ -12,12 +12,13 @@ rtm1 tm1_drv tm1 1k
 rtin tin 0 50
 
 * TONE
-* Available power from -30 to -6 dBm in 2 dB steps, one step every 4 ns. The open-circuit
+* Available power from -30 to 0 dBm in 2 dB steps, one step every 4 ns. The open-circuit
 * peak behind 50 ohm is sqrt(8 * 50 * P), 20 mV at -30 dBm.
 venv env 0 pwl(0 20m 4n 20m 4.1n 25.18m 8n 25.18m 8.1n 31.70m 12n 31.70m 12.1n 39.91m
 + 16n 39.91m 16.1n 50.24m 20n 50.24m 20.1n 63.25m 24n 63.25m 24.1n 79.62m
 + 28n 79.62m 28.1n 100.2m 32n 100.2m 32.1n 126.2m 36n 126.2m 36.1n 158.9m
-+ 40n 158.9m 40.1n 200m 44n 200m 44.1n 251.8m 48n 251.8m 48.1n 317.0m)
++ 40n 158.9m 40.1n 200m 44n 200m 44.1n 251.8m 48n 251.8m 48.1n 317.0m
++ 52n 317.0m 52.1n 399.1m 56n 399.1m 56.1n 502.4m 60n 502.4m 60.1n 632.5m)
 btone tone 0 v = v(env) * sin(2 * pi * 4g * time)
 rsrc tone rfin 50
 rload rfout 0 50
@@ -27,9 +28,9 @@ bin_phase ip 0 v = v(rfout) * sin(2 * pi * 4g * time)
 bquadrature qp 0 v = v(rfout) * cos(2 * pi * 4g * time)
 
 .control
-tran 2p 52n 0 2p
+tran 2p 64n 0 2p
 let level = 0
-while level < 13
+while level < 16
   let start = level * 4n + 1.5n
   let stop = start + 2.5n
   meas tran in_phase integ v(ip) from=$&start to=$&stop

@@ -10,7 +10,7 @@ xcore rfin tee gate src drain peak rfout vb iref tin vdet imon tm0 tm1
 * INDUCTORS OUTSIDE THE CORE
 xlg tee gate inductor_q10 l=3.5n
 xlb tee vb inductor_q10 l=3.8n
-xlload drain peak inductor_q10 l=5.8n
+xlload drain peak inductor_q10 l=2.9n
 
 * PADS AND BOND WIRES
 xpad_rfin rfin 0 cparasitic c=80f

@@ -1,53 +1,67 @@
-TAUNA detector taps: isolation of the idle tap and transfer of the selected one at 4 GHz
+TAUNA detector taps on the whole core: isolation of the idle tap and transfer of the selected one at 4 GHz
 .include board.spice
 
-* The detector alone, so the amplifier's reverse path does not mix into the
-* idle tap's leak. Each tap node sits behind 50 ohm || 50 ohm, as rfin does.
 vsup vsup 0 {vdd}
-xdet rfin rfout vdet ref_on ref_off thru_on thru_off loop_on loop_off vsup 0 detector
-rmeter vdet 0 10meg
-cmeter vdet 0 10p
-
-* REFERENCE SETTING
-* The decoder cells drive the tap gates, so the gate lines have their real impedance
-xdec tm0 tm1 loop_on loop_off thru_on thru_off ref_on ref_off mon_on vsup 0 mode_decoder
+xboard rfin rfout tin tm0 tm1 vdet imon vsup board
 vtm0 tm0_drv 0 0
 rtm0 tm0_drv tm0 1k
 vtm1 tm1_drv 0 {vdd}
 rtm1 tm1_drv tm1 1k
+rtin tin 0 50
 
-vin_ref src_ref 0 dc 0 ac 0
-rin_ref src_ref rfin 25
-vin_thru src_thru 0 dc 0 ac 1
-rin_thru src_thru rfout 25
+* Both ports have their 50 ohm, and each carries a source for one of the two runs
+vin src_in 0 dc 0 ac 1
+rin src_in rfin 50
+vout src_out 0 dc 0 ac 0
+rout src_out rfout 50
 
+* SUPERPOSITION
+* det_in = T v(rfin) + L v(rfout), with T and L the transfers with the other port shorted.
+* Driving each port in turn gives two equations, so the path from one port through the
+* amplifier into the other port's tap drops out of both figures.
 .control
 op
 let supply = v(vsup)
 set supply_v = $&supply
 
-* Idle through tap, driven from rfout
+* Reference setting
 ac lin 1 4g 4g
-let isolation_db = -db(v(xdet.det_in) / v(rfout))
-print isolation_db
-
-* Selected reference tap, driven from rfin
-alter vin_thru ac = 0
-alter vin_ref ac = 1
+let in_a = v(rfin)
+let out_a = v(rfout)
+let det_a = v(xboard.xdut.xcore.xdet.det_in)
+alter vin ac = 0
+alter vout ac = 1
 ac lin 1 4g 4g
-let tap_ref_gain = mag(v(xdet.det_in) / v(rfin))
-print tap_ref_gain
+let in_b = v(rfin)
+let out_b = v(rfout)
+let det_b = v(xboard.xdut.xcore.xdet.det_in)
+let determinant = ac1.in_a * out_b - ac1.out_a * in_b
+let from_rfin = (ac1.det_a * out_b - det_b * ac1.out_a) / determinant
+let from_rfout = (ac1.in_a * det_b - in_b * ac1.det_a) / determinant
+let tap_ref_gain = mag(from_rfin)
+let isolation_db = -db(from_rfout)
+print tap_ref_gain isolation_db
 
-* Through setting: idle reference tap and selected through tap
+* Through setting
 alter vtm0 dc = $supply_v
 alter vtm1 dc = 0
+alter vin ac = 1
+alter vout ac = 0
 ac lin 1 4g 4g
-let isolation_ref_db = -db(v(xdet.det_in) / v(rfin))
-print isolation_ref_db
-alter vin_ref ac = 0
-alter vin_thru ac = 1
+let in_a = v(rfin)
+let out_a = v(rfout)
+let det_a = v(xboard.xdut.xcore.xdet.det_in)
+alter vin ac = 0
+alter vout ac = 1
 ac lin 1 4g 4g
-let tap_thru_gain = mag(v(xdet.det_in) / v(rfout))
-print tap_thru_gain
+let in_b = v(rfin)
+let out_b = v(rfout)
+let det_b = v(xboard.xdut.xcore.xdet.det_in)
+let determinant = ac3.in_a * out_b - ac3.out_a * in_b
+let from_rfin = (ac3.det_a * out_b - det_b * ac3.out_a) / determinant
+let from_rfout = (ac3.in_a * det_b - in_b * ac3.det_a) / determinant
+let tap_thru_gain = mag(from_rfout)
+let isolation_ref_db = -db(from_rfin)
+print tap_thru_gain isolation_ref_db
 .endc
 .end

@@ -11,16 +11,6 @@ rtin tin 0 50
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-* OFF-STATE LOADING OF THE TEST CIRCUITRY
-* The coupler and detector alone, off, driven on rfin and rfout
-xcpl_alone tin_alone rfin_alone lo_alone vsup 0 coupler
-xdet_alone rfin_alone rfout_alone vdet_alone lo_alone vsup lo_alone vsup lo_alone vsup vsup 0 detector
-vlo_alone lo_alone 0 0
-rtin_alone tin_alone 0 50
-rvdet_alone vdet_alone 0 10meg
-vac_rfin rfin_alone 0 dc 0 ac 1
-vac_rfout rfout_alone 0 dc 0 ac 0
-
 .control
 sp lin 37 3.1g 4.9g
 let s11_db = db(s_1_1)
@@ -51,15 +41,5 @@ meas sp s21_below_band_max_db max s21_wide_db from=1g to=2.5g
 meas sp s21_peak_db max s21_wide_db
 meas sp s21_peak_at max_at s21_wide_db
 
-ac lin 1 4g 4g
-let c_rfin = imag(-i(vac_rfin)) / (2 * pi * 4g)
-let cin_test_ff = c_rfin * 1e15
-print cin_test_ff
-alter vac_rfin ac = 0
-alter vac_rfout ac = 1
-ac lin 1 4g 4g
-let c_rfout = imag(-i(vac_rfout)) / (2 * pi * 4g)
-let cout_test_ff = c_rfout * 1e15
-print cout_test_ff
 .endc
 .end

@@ -15,8 +15,8 @@ xm2 drain vdd casc vss sg13_lv_nmos w=168u l=0.13u ng=50 as=31.92p ad=32.93p ps=
 * Rload keeps the DC drop low for M2's headroom. Rshunt across Lload sets the real part at
 * the drain without a DC drop, and Lload with C2 matches it to 50 ohm across the band.
 xrload peak vdd vss rppd w=23u l=0.5u $ 8.7 ohm, l at the Rppd.e minimum
-xrshunt drain peak vss rppd w=2u l=2.8u $ 400 ohm, Q of the load about 2 over the band
-xc2 drain rfout cap_cmim w=22u l=22u $ 0.73 pF, series arm of the output L-match
+xrshunt drain peak vss rppd w=2u l=2u $ 300 ohm, Q of the load about 2 over the band
+xc2 drain rfout cap_cmim w=24u l=24u $ 0.86 pF, series arm of the output L-match
 
 * DC RETURNS ON THE PORTS
 * Keep the tap switches at 0 V whatever the user's network. 5 kohm costs about 0.04 dB of NF.

@@ -14,9 +14,11 @@ xs2thru det_in thru_on thru_back vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=
 
 * TAP GATE DECOUPLING
 * The idle tap leaks from its node through the S1 overlap, its gate line and the S2 overlap into det_in.
-* These caps hold the gate lines at AC ground, which lifts the isolation from 50 to 67 dB behind a 2 kohm cell.
-xcdref ref_on vss cap_cmim w=10u l=10u ; 150 fF
-xcdthru thru_on vss cap_cmim w=10u l=10u ; 150 fF
+* The selected tap's gates sit at vdd through a decoder cell, and the amplifier's drain current bounces
+* vdd on its bond wire. 2 pF on each gate line against the cell's output resistance keeps both
+* leaks 50 dB down at 4 GHz.
+xcdref ref_on vss cap_cmim w=36u l=36u ; 2 pF
+xcdthru thru_on vss cap_cmim w=36u l=36u ; 2 pF
 
 * GATE BIAS
 * The replica is the detector pair at twice the width with half the load, so the detector drain

@@ -15,5 +15,5 @@ xdec tm0 tm1 loop_on loop_off thru_on thru_off ref_on ref_off mon_on vdd vss mod
 * INDUCTORS OUTSIDE THE CORE
 xlg tee gate inductor_q10 l=3.5n
 xlb tee vb inductor_q10 l=3.8n
-xlload drain peak inductor_q10 l=3n
+xlload drain peak inductor_q10 l=2.9n
 .ends tauna
