@@ -135,3 +135,103 @@ Halving moves the bench's Vr - V0 by 0.47% and Vt - V0 by 0.82%, both inside the
 1% budget. One tt run takes 43,190 time points and 75.9 s of CPU, inside the
 plan's 200 thousand points and 90 s. The CPU time is measured with ``/usr/bin/time``
 on ngspice alone. The two Gear rows are those of the whole ``signoff sim`` call.
+
+Load peaking below the band
+---------------------------
+
+The first load put 8.7 ohm in series with a 5.8 nH Lload, and the drain tank
+resonated near 2.5 GHz. A 1 to 9 GHz sweep at tt showed S21 falling from 15.2 dB
+at 3.1 GHz to 10.7 dB at 4.9 GHz and S22 of -4.2 to -1.8 dB in band. A resistor
+across Lload now sets the real part at the drain without a DC drop, and Lload with
+C2 matches it to 50 ohm. Lload, Rshunt and C2 were swept at all four corners in a
+scratch script (not kept) that edits the deck signoff writes for the sparam bench.
+The choice is Lload 2.9 nH, Rshunt 300 ohm (rppd 2 by 2 um) and C2 0.86 pF
+(cmim 24 by 24 um). In ``signoff run signoff/tauna.toml`` on commit 8d3d21d
+(schematic) S21 is at least 9.07 dB (ss_hot), its ripple at most 1.69 dB and S22 at
+most -8.86 dB (ss_cold) at every corner.
+
+Output match against the capacitor corners
+------------------------------------------
+
+A first choice (Lload 3.0 nH, Rshunt 400 ohm, C2 22 um) met S22 at tt and ss_hot
+only. At ff_cold, where cmim is 10% small, S22 reached -7.36 dB, and a C2 large
+enough for ff_cold detuned the wcs corners. The match Q was lowered with a 300 ohm
+Rshunt, which costs about 0.3 dB of S21 and holds S22 under -8.8 dB at every corner.
+The stretch rows (S22 at most -10 dB, ripple at most 1 dB) stay missed on the
+schematic.
+
+Mirror reference at M1's drain voltage
+--------------------------------------
+
+With M1 as 100 fingers of 3.36 um and M3 as two of them, the mirror is 1:50. M3's
+drain sat on its gate at 0.67 V while M1's drain (casc) sat at 0.35 V (ss_hot), and
+M1 carried 10.7 mA at tt instead of 12 mA (``signoff sim signoff/tauna.toml power
+--corner tt`` on the working tree before the fix). M3 now has a cascode M3c, one of
+M2's fingers with its gate on vdd, so M3 sees M1's drain voltage. M1 carries 12.02 to
+12.22 mA over the corners and 10.8 to 13.2 mA over the 20 mismatch samples at tt
+(commit 8d3d21d).
+
+DC returns on rfin and rfout
+----------------------------
+
+rfin and rfout now return to vss through 4.7 kohm of rppd (0.5 by 9 um). The cost
+and the gain in |delta| were taken from the noise and stability benches with and
+without the two resistors, in a scratch copy of the tree, at each corner with
+``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NF max, without (dB)
+     - NF max, with (dB)
+     - \|delta\| max, without
+     - \|delta\| max, with
+   * - tt
+     - 1.898
+     - 1.944
+     - 0.99965
+     - 0.95809
+   * - ss_hot
+     - 2.219
+     - 2.265
+     - 0.99967
+     - 0.96206
+   * - ss_cold
+     - 1.515
+     - 1.551
+     - 0.99966
+     - 0.96143
+   * - ff_cold
+     - 1.558
+     - 1.601
+     - 0.99964
+     - 0.95339
+
+These runs were made before the mirror cascode was added (M1 at 10.7 mA) and with
+the first load choice (Lload 3.0 nH, Rshunt 400 ohm, C2 22 um).
+
+Supply resonance below the band
+-------------------------------
+
+The 1 nH supply bond wire and the 15 pF decap resonate near 1.3 GHz. With both
+halves of the decap straight to vss, the 1 to 9 GHz sweep at tt shows S21 rising
+from -9.2 dB at 1.45 GHz to +0.4 dB at 1.25 GHz, and K has its lowest value at
+1.29 GHz. With 8.7 ohm of rppd in series with one half, S21 climbs smoothly through
+-5.8 dB at 1.25 GHz and K's lowest value moves to 8.1 GHz (``signoff sim
+signoff/tauna.toml sparam`` and ``stability`` at tt, with and without Rdamp, in a
+scratch copy of the tree).
+
+Idle reference tap on the whole core
+------------------------------------
+
+Once the isolation bench drove the whole core instead of the detector alone, the
+idle reference tap in the through setting read 37.1 dB at tt against the 45 dB
+row (``signoff sim signoff/tauna.toml isolation --corner tt`` on the working tree).
+The bench solves for the two port transfers by superposition, so the path from rfin
+through the amplifier and out of rfout is not in the figure. With the supply bond
+wire replaced by a short, the same deck read 73.1 dB. The cause was the amplifier's
+drain current bouncing vdd on its bond wire. The selected tap's gates sit at vdd
+through a decoder cell, and the bounce crossed their overlap capacitance into det_in.
+The gate-line decaps grew from 150 fF to 2 pF, and the row reads 53.4 dB at ff_cold,
+its worst corner (commit 8d3d21d, schematic). 1 pF gave 46.0 dB at ff_cold.
