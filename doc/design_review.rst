@@ -139,3 +139,94 @@ Second review
        neighbouring stage is biased.
      - No bench applies a biased neighbour. The requirement stands in the port
        table.
+
+Review of the layout, model, logic and fault plan
+-------------------------------------------------
+
+After the first cut met its rows on the schematic, the plan for the parts still to
+come was reviewed once more by reading the plan, the specification, the circuits
+as built and the sign-off manual (S1 to S5, S7). S6, S8, S9 and S10 came from runs
+of the built circuit: a 1 to 9 GHz S-parameter sweep at tt, ss_hot and ff_cold, and
+the noise bench's deck with a one-point contribution summary at tt. Figures in the
+failing cases are those of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - A layout fault that draws M4 with twice its fingers at the same total width
+       passes LVS, since LVS merges parallel fingers by total width.
+     - The planted slip is a copied finger: M4 drawn as two fingers of its own
+       width, twice the monitor device.
+     - The [[fault]] of signoff/tauna_core.toml (tests/faults/m4_copied_finger.patch,
+       fails = lvs).
+   * - S2
+     - serious
+     - The 15 pF decap was one 100 by 100 um cmim (MIM.g allows 75 by 75 um), and
+       Rload was rppd 0.4 um long (Rppd.e needs 0.5 um).
+     - The decap is two 70 by 70 um cmim, and Rload is rppd 23 by 0.5 um (8.7 ohm),
+       in schematic and layout.
+     - DRC and LVS of the drawn core in signoff/tauna_core.toml.
+   * - S3
+     - serious
+     - Rload typed ten times too large collapses the bias, so the refitted model
+       follows the transistors and its compression row need not fail.
+     - The second circuit fault uses up the output headroom while the stage stays
+       biased.
+     - Comes with the Verilog-A model, which is not built yet (signoff/pending).
+   * - S4
+     - serious
+     - A 3.36 um monitor finger beside M1's 3 um fingers gives a mismatch sigma near
+       5% and no mismatch row looked at it.
+     - M1 is 100 fingers of 3.36 um, M4 one of them and M3 two. M3 got a cascode
+       (one of M2's fingers) so that the 1:50 mirror holds 12 mA.
+     - Own rows cascode_current_mismatch and monitor_ratio_mismatch over 20
+       fixed-seed samples, and the stretch row monitor_spread (sigma).
+   * - S5
+     - serious
+     - The isolation, transfer and loading figures came from the detector and
+       coupler alone, which have no layout of their own.
+     - The isolation bench drives the whole core and takes the path through the
+       amplifier out by superposition. The loading bench drives the whole core
+       with C1 and C2 bootstrapped. det_in is drawn short, beside the second series
+       switches.
+     - Rows tap_isolation, tap_isolation_ref, tap_transfer_ref and
+       tap_transfer_thru on the extracted core. The loading bench's figures are
+       printed and recorded in the README.
+   * - S6
+     - serious
+     - rfin and rfout had no DC path on chip, and \|delta\| at 10 MHz was 0.99966.
+     - Each port returns to vss through 4.7 kohm of rppd.
+     - Row stability_delta at every corner. The cost in noise figure is recorded
+       in the design notes.
+   * - S7
+     - serious
+     - The input compression was known only from the model, which comes last.
+     - A stepped transistor power sweep at 4 GHz runs at every corner.
+     - Own row p1db_transistors (compression bench).
+   * - S8
+     - minor
+     - The cascode M2 adds more than half as much output noise as M1 at 4 GHz,
+       mostly through the casc node's capacitance.
+     - M2 is drawn straight above M1 with short casc straps.
+     - The noise figure on the schematic and on the extracted core, in the README.
+   * - S9
+     - serious
+     - The load peaked near 2.5 GHz, with S21 falling 4.5 dB across the band and
+       S22 above -4.2 dB.
+     - A 300 ohm rppd across Lload, Lload 2.9 nH and C2 0.86 pF.
+     - Own rows s22 and s21_ripple at every corner, with their stretch rows.
+   * - S10
+     - minor
+     - The supply bond wire and the decap resonate near 1.3 GHz, with a spike in
+       S21.
+     - 8.7 ohm of rppd in series with one half of the decap.
+     - The sparam bench's 1 to 9 GHz sweep (s21_below_band_max_db), K at every
+       corner, and the design notes.

@@ -1,0 +1,61 @@
+Crossings
+=========
+
+The locked corners pair slow transistors with worst-case passives and fast
+transistors with best-case passives, each at one end of temperature and supply.
+Every bench was run once more, outside CI, at four crossings of those ranges with
+``make -j4 crossings``. The corners are in signoff/crossings/tauna_crossings.toml,
+which includes the project's configuration and lies outside ``signoff/*.toml`` so
+that CI does not run it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - x_ss_cold_hv
+     - ss
+     - 1.26
+     - -40
+     - wcs
+   * - x_ff_hot_lv
+     - ff
+     - 1.14
+     - 85
+     - bcs
+   * - x_ss_hot_bcs
+     - ss
+     - 1.14
+     - 85
+     - bcs
+   * - x_ff_cold_wcs
+     - ff
+     - 1.26
+     - -40
+     - wcs
+
+Slow and cold at 1.14 V is the locked corner ss_cold, so slow and cold is taken
+here at 1.26 V.
+
+Results
+-------
+
+Every block kept working at every crossing. One own row was missed. With the
+tester tone at -30 dBm, the rfin amplitude in loopback came to 4.48 mV at
+x_ff_hot_lv and 4.49 mV at x_ss_hot_bcs against 4.5 mV. Both corners are hot, where
+S_inj has its highest resistance, with best-case capacitors, where Cc is 10% small.
+Cc grew from 1.0 to 1.13 pF (cmim 27.5 by 27.5 um), and the two loopback runs then
+read 4.60 mV at both corners (``signoff sim signoff/crossings/tauna_crossings.toml
+loopback --corner CORNER``). The case is kept as the own row
+loopback_rfin_fast_hot, which runs the loopback bench at ff_cold's transistors and
+passives at 85 C and 1.14 V, the same corner as x_ff_hot_lv.
+
+The stretch rows for S22 (-10 dB) and S21 ripple (1 dB) are missed at every
+crossing as at every locked corner. The table below holds every row of the
+schematic run before the Cc change. Figures are schematic, with wire-load
+estimates, since the crossings were run before the core was drawn.
+
+.. include:: crossings_table.rst
