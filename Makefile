@@ -6,6 +6,7 @@ BENCHES := sparam noise stability compression power function function_open monit
 .DEFAULT_GOAL := all
 
 include mk/decoder.mk
+include mk/layout.mk
 
 .PHONY: all deps netlists gmid typical calibrate crossings check test signoff clean
 

@@ -29,13 +29,4 @@ xrret_out rfout vss vss rppd w=0.5u l=9u
 xcdec_a vdd vss cap_cmim w=70u l=70u $ 7.4 pF
 xcdec_b vdd damp cap_cmim w=70u l=70u $ 7.4 pF
 xrdamp damp vss vss rppd w=23u l=0.5u $ 8.7 ohm
-
-* WIRE-LOAD ESTIMATES
-xcw_rfin rfin vss cparasitic c=15f
-xcw_tee tee vss cparasitic c=10f
-xcw_gate gate vss cparasitic c=10f
-xcw_src src vss cparasitic c=15f
-xcw_casc casc vss cparasitic c=5f
-xcw_drain drain vss cparasitic c=10f
-xcw_rfout rfout vss cparasitic c=15f
 .ends amplifier

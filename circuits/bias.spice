@@ -10,12 +10,10 @@ xm3c iref vdd ref_drain vss sg13_lv_nmos w=3.36u l=0.13u ng=1 as=1.142p ad=1.142
 * The bypass is also the AC ground of Lb's cold end (4.3 ohm at 4 GHz).
 xrfilt iref vb vss rppd w=1u l=20u
 xcbyp vb vss cap_cmim w=70u l=70u
-xcw_vb vb vss cparasitic c=20f $ route to Lb
 
 * BIAS MONITOR
 * M1/100 by width in one finger, with a grounded source, since Lbond has only milliohms at DC
 xm4 mon_drain vb vss vss sg13_lv_nmos w=3.36u l=0.13u ng=1 as=1.142p ad=1.142p ps=7.4u pd=7.4u
 * M2/100 cascode holds M4's drain where M1's sits, and opens the monitor when mon_on is low
 xm4c imon mon_on mon_drain vss sg13_lv_nmos w=1.68u l=0.13u ng=1 as=0.5712p ad=0.5712p ps=4.04u pd=4.04u
-xcw_imon imon vss cparasitic c=30f $ route to the imon pad
 .ends bias

@@ -5,6 +5,5 @@ xsinj x loop_on tin vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64
 
 * COUPLING CAPACITOR
 xcc rfin x cap_cmim w=27.5u l=27.5u ; 1.13 pF, bottom plate on x
-xcwx x vss cparasitic c=6f ; plate and wire estimate
 
 .ends coupler

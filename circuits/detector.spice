@@ -51,13 +51,4 @@ xrfol follower_bias follower_low vss rppd w=0.5u l=31u ; 27 to 43 uA reference
 xmfolen follower_low loop_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; enable
 xmfoloff follower_bias loop_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror off when idle
 
-* WIRE ESTIMATES
-xcwrfin rfin vss cparasitic c=2f
-xcwrfout rfout vss cparasitic c=2f
-xcwdet det_in vss cparasitic c=3f
-xcwrb ref_back vss cparasitic c=2f
-xcwtb thru_back vss cparasitic c=2f
-xcwdrain drain vss cparasitic c=3f
-xcwavg average vss cparasitic c=2f
-
 .ends detector
