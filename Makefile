@@ -8,12 +8,12 @@ BENCHES := sparam noise stability compression power function function_open monit
 include mk/decoder.mk
 include mk/layout.mk
 
-.PHONY: all deps netlists gmid typical calibrate crossings check test signoff clean
+.PHONY: all deps netlists gmid typical calibrate crossings check test layout-rules signoff clean
 
-all: deps netlists gmid typical
+all: deps netlists layout gmid typical
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest gdstk klayout
 
 netlists: build/mode_decoder.spice
 
@@ -23,7 +23,7 @@ build/gmid/sg13_lv_nmos_tt.csv: scripts/gmid_sweep.py
 	$(PYTHON) scripts/gmid_sweep.py --out $@
 
 # Every bench of the whole IP at the typical corner, then the results table
-typical: netlists
+typical: netlists layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/tauna.toml $$bench --corner tt --samples 0 --out build/typical/$$bench > build/typical.$$bench.log 2>&1 \
@@ -35,7 +35,7 @@ typical: netlists
 	@for bench in $(BENCHES); do tail -n +3 build/typical/$$bench/spec/table.md; done
 
 # K from the loopback bench at tt, written to tauna/calibration.toml with the run that made it
-calibrate: netlists
+calibrate: netlists layout
 	signoff sim signoff/tauna.toml loopback --corner tt --samples 0 --out build/calibrate
 	$(PYTHON) scripts/derive_k.py --run "signoff sim signoff/tauna.toml loopback --corner tt --samples 0 ($$(git rev-parse --short HEAD))" \
 	  build/calibrate/spec/loopback/tt/run.log
@@ -43,11 +43,15 @@ calibrate: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+# Our own measurement of LU.b and the wide-metal spacing on the drawn core
+layout-rules: layout
+	$(PYTHON) -m tauna.layout_rules build/layout/tauna_core.gds
+
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-check: deps netlists test signoff
+check: deps netlists layout test layout-rules signoff
 
 clean:
 	rm -rf build
@@ -56,7 +60,7 @@ clean:
 CROSSINGS := x_ss_cold_hv x_ff_hot_lv x_ss_hot_bcs x_ff_cold_wcs
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
-crossing-%: netlists
+crossing-%: netlists layout
 	@mkdir -p build/crossings
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/crossings/tauna_crossings.toml $$bench --corner $* --samples 0 \
