@@ -235,3 +235,49 @@ drain current bouncing vdd on its bond wire. The selected tap's gates sit at vdd
 through a decoder cell, and the bounce crossed their overlap capacitance into det_in.
 The gate-line decaps grew from 150 fF to 2 pF, and the row reads 53.4 dB at ff_cold,
 its worst corner (commit 8d3d21d, schematic). 1 pF gave 46.0 dB at ff_cold.
+
+Layout of the core
+------------------
+
+The core is drawn by ``scripts/draw_core.py`` from the kit's PCells, one device at a
+time, with hand-placed rows and hand-set routes. Each failure below was met while
+drawing it and was cleared in the script. The checks are those of ``signoff run
+signoff/tauna_core.toml``.
+
+- Vias at metal line ends had 0.01 um of enclosure (V1.c1, M2.c1). Every via array
+  now keeps at least 0.05 um of metal on two opposite sides.
+- Via arrays larger than 3 by 3 need 0.29 um between cuts (V2.b1, V3.b1). All arrays
+  use a 0.48 um pitch.
+- The Metal1 bar that joins the dummies' strips to the tie was as narrow as the gate
+  bus (M1.b). It now spans all of the dummy's strips.
+- Single-finger gate pads and the 0.3 um pulldown strips were under the minimum metal
+  area (M2.d, M1.d). The pads reach 0.25 um past the finger, and the strip pad is
+  grown over the channel.
+- Metal wider than 30 um needs slits (Slt.c). The src trunk is 25 um wide on Metal3
+  and Metal4.
+- LVS found a DC return's tie reaching vss only through the substrate. Every tie now
+  joins vss metal (the Metal5 ring and strap).
+- LVS found no via on M4c's gate bus, so the port mon_on had no gate. Every gate bus
+  gets its via.
+- A Metal2-to-Metal4 via stack leaves a Metal3 square, and Metal3 routes through two
+  of them shorted mid to rep_mid and vdet to loop_off. Those routes now pass clear.
+- C_byp's Metal5 tab to the vss strap covered the vb via stack, a vb to vss short.
+  The tab is narrower.
+- KLayout does not write PCell variants of a library into the GDS ("nmos$1" was
+  missing). Each variant is copied into a plain cell before writing.
+- The PCell's bends parameter makes l the length of each segment, so an rppd of
+  385 um with b = 9 read 3.86 mm. The long detector resistors are drawn as equal
+  straight pieces in series (xrload 9 by 42.78 um, xrrep 5 by 38.4 um, xravg 3 by
+  32 um), which LVS merges.
+- The 3 um drain bus (12 mA) first ran over Rshunt. Rshunt moved up by 2.5 um.
+
+Capacitance on casc
+-------------------
+
+The schematic carried a 5 fF estimate on casc. The extracted core has 75.6 fF, of
+which 42 fF is to src and 23 fF to drain. Redrawing the straps so that no src or
+drain metal crosses the casc strips took it to 74.4 fF. Two bare transistors of M1's
+and M2's sizes, extracted alone, already give about 66 fF, from the side coupling of
+the kit's source and drain strips inside each device. We kept the redrawn straps and
+did not shrink them further, since they carry 12 mA and the strips inside the
+devices already run near the kit's current limit for Metal1.
