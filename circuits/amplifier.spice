@@ -9,7 +9,8 @@ xc1 rfin tee cap_cmim w=30u l=30u $ 1.35 pF
 * 100 fingers of 3.36 um, so the mirror and monitor are whole fingers of it. Drains inner.
 xm1 casc gate src vss sg13_lv_nmos w=336u l=0.13u ng=100 as=64.85p ad=63.84p ps=381.3u pd=374u
 * Half of M1 to keep drain capacitance low, gm/ID 6.5 at 70 uA/um. Its VGS leaves M1 0.30 V at ss_cold.
-xm2 drain vdd casc vss sg13_lv_nmos w=168u l=0.13u ng=50 as=31.92p ad=32.93p ps=187u pd=194.3u $ casc on the 25 inner strips
+* 100 fingers of 1.68 um, so each Metal1 strip carries 0.24 mA, under the kit's 0.36 mA.
+xm2 drain vdd casc vss sg13_lv_nmos w=168u l=0.13u ng=100 as=31.92p ad=32.4p ps=206u pd=210u $ casc on the 50 inner strips, over M1's drains
 
 * SHUNT-PEAKED LOAD AND OUTPUT MATCH
 * Rload keeps the DC drop low for M2's headroom. Rshunt across Lload sets the real part at

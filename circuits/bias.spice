@@ -1,9 +1,9 @@
 .subckt bias iref vb imon mon_on vdd vss
 * MIRROR REFERENCE
-* Two of M1's fingers under one of M2's, so M3 sits at M1's drain voltage and the 1:50 mirror
+* Two of M1's fingers under two of M2's, so M3 sits at M1's drain voltage and the 1:50 mirror
 * holds 12 mA. With M3's drain on its gate, M1 carried 10.7 mA at tt.
 xm3 ref_drain iref vss vss sg13_lv_nmos w=6.72u l=0.13u ng=2 as=2.285p ad=1.277p ps=14.8u pd=7.48u
-xm3c iref vdd ref_drain vss sg13_lv_nmos w=3.36u l=0.13u ng=1 as=1.142p ad=1.142p ps=7.4u pd=7.4u $ M2/50
+xm3c iref vdd ref_drain vss sg13_lv_nmos w=3.36u l=0.13u ng=2 as=0.638p ad=1.142p ps=4.12u pd=8.08u $ M2/50, two of its fingers
 
 * VB FILTER AND BYPASS
 * 5.2k into 7.4 pF puts the pole near 4 MHz, so M3's noise never reaches the gate.

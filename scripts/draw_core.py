@@ -237,7 +237,7 @@ class Mos:
         """How far from its collecting end each chosen strip needs vias, so that its bare kit Metal1
         carries no more than its width allows."""
         share = current / len(self.pick(which))
-        return self.height * max(0.0, 1 - self.strip_width * DENSITY["M1"] / share)
+        return self.height * max(0.0, 1 - line_limit("M1", self.strip_width) / share)
 
     def stacks(self, which, y0, y1, width, top="M3"):
         """A via stack up to top on each chosen strip alone, with no sheet across the strips between."""
@@ -256,10 +256,35 @@ class Mos:
 
 
 PITCH = 0.51
-AMP_CURRENT = 12.0  # mA in M1 and M2
+AMP_CURRENT = 13.2  # mA in M1 and M2 at the worst mismatch sample, 12 typical
 
-# Metal current limits in mA per um of width, from the kit's tech LEF
-DENSITY = {"M1": 1.0, "M2": 2.0, "M3": 2.0, "M4": 2.0, "M5": 2.0}
+# CURRENT LIMITS
+# SG13G2 Process Specification, 2.15 Maximum Current Densities (11 years at 105 C). A line may carry
+# the floor up to the width where its density overtakes it, and its width times the density beyond.
+LINE_LIMIT = {"M1": (0.36, 1.0), "M2": (0.6, 2.0), "M3": (0.6, 2.0), "M4": (0.6, 2.0), "M5": (0.6, 2.0),
+              "TM1": (0.0, 15.0)}  # floor in mA, density in mA per um
+CUT_LIMIT = {"Cont": 0.3, "V1": 0.4, "V2": 0.4, "V3": 0.4, "V4": 0.4, "TV1": 1.4}  # mA per cut
+
+
+def line_limit(metal, width):
+    floor, density = LINE_LIMIT[metal]
+    return max(floor, density * width)
+
+
+def line_width(metal, current, least):
+    """The narrowest line from least up, on a 10 nm step, that carries current."""
+    if line_limit(metal, least) >= current:
+        return least
+    return math.ceil(current / LINE_LIMIT[metal][1] / 0.01 - 1e-6) * 0.01
+
+
+def stack_length(current, width, least_cuts=2):
+    """Length of a Metal1 to Metal3 stack of the given width with Via1 and Via2 for current, and
+    enough Metal2 for the area rule (Mn.d, 0.144 um2)."""
+    cuts = max(least_cuts, math.ceil(current / CUT_LIMIT["V1"]))
+    return max(0.12 + 0.19 + (cuts - 1) * 0.48 + 0.01, math.ceil(0.144 / width / 0.01) * 0.01)
+
+
 DUMMY = {"kind": "sg13_lv_nmos", "params": {"w": "6.72u", "l": "0.13u", "ng": "2"}}
 
 
@@ -333,25 +358,8 @@ def well(d, x0, y0, x1, y1, tap_x, tap_y):
 
 
 # AMPLIFIER ROW
-def casc_strap(d, sources, sinks, y, current):
-    """Metal1 and Metal2 strap along y from the strips that feed casc to the strips that draw from it.
-
-    Each step between strips is as tall as the current through it needs; returns the top of the tallest.
-    """
-    into, out = current / len(sources), current / len(sinks)
-    feeds, draws = {round(c, 3) for c in sources}, {round(c, 3) for c in sinks}
-    xs = sorted(feeds | draws)
-    flow, top = 0.0, y
-    for left, right in zip(xs, xs[1:]):
-        flow += into * (left in feeds) - out * (left in draws)
-        height = max(0.3, math.ceil(abs(flow) / (DENSITY["M1"] + DENSITY["M2"]) / 0.01) * 0.01)
-        d.via("M1", "M2", left, y, right, y + height)
-        top = max(top, y + height)
-    return top
-
-
 def amplifier_row(d, devices, x0, y0):
-    """M4, M3 and M1 in one row between dummies; M4c, M3c and M2 stacked over them on casc."""
+    """M4, M3 and M1 in one row between dummies; M4c, M3c and M2 stacked straight over them."""
     row = [("dummy", DUMMY), ("xbias.xm4", devices["xbias.xm4"]), ("xbias.xm3", devices["xbias.xm3"]),
            ("xamp.xm1", devices["xamp.xm1"]), ("dummy", DUMMY)]
     mos, x = [], x0
@@ -359,64 +367,67 @@ def amplifier_row(d, devices, x0, y0):
         mos.append(Mos(d, device, x, y0))
         x += (int(device["params"].get("ng", "1")) + 1) * PITCH
     dummy_left, m4, m3, m1, dummy_right = mos
-    strap = y0 + m1.height + 0.2
 
     # substrate tie row under the gates, dummies tied to it
     tie(d, x0 - 0.5, y0 - 2.0, x + 0.5, y0 - 1.2)
     for dummy in (dummy_left, dummy_right):
         dummy.extend("all", y0 - 0.3)
         d.rect("M1", dummy.strips[0] - 0.08, y0 - 1.3, dummy.strips[-1] + 0.08, dummy.gate[1])
-    dummy_left.extend("all", strap + 0.1)
 
     # M4 and M3 sources over the top to the left dummy
-    m4.extend([0], strap + 0.1)
-    m3.extend([0, 2], strap + 0.1)
-    d.rect("M1", dummy_left.strips[0] - 0.08, strap, m3.strips[2] + 0.08, strap + 0.6)
+    ratio = (size(devices["xbias.xm3"]) + size(devices["xbias.xm4"])) / size(devices["xamp.xm1"])
+    bar = (m1.top + 0.18, m1.top + 0.18 + line_width("M1", AMP_CURRENT * ratio, 0.3))
+    dummy_left.extend("all", bar[1])
+    m4.extend([0], bar[1])
+    m3.extend([0, 2], bar[1])
+    d.rect("M1", dummy_left.strips[0] - 0.08, bar[0], m3.strips[2] + 0.08, bar[1])
 
     # CASC
-    # No src or drain metal crosses the casc strips: src leaves M1 below its gate and drain leaves M2
-    # above its gate, on Metal3 stubs over their own strips. Most of what casc still sees is the side
-    # coupling between the kit's own source and drain strips.
+    # M2 has M1's finger count and sits straight over it, so each of M1's inner strips runs on in
+    # Metal1 into M2's inner strip above and carries its own current; a minimum Metal1 line across
+    # the gap only joins the columns into one net. src leaves M1 below its gate and drain leaves M2
+    # above its gate, on Metal3 stubs over their own strips. Most of what casc still sees is the
+    # side coupling between the kit's own strips.
+    m2 = Mos(d, devices["xamp.xm2"], m1.x, bar[1] + 0.18, gate="top")
+    if len(m2.strips) != len(m1.strips):
+        raise SystemExit("xamp.xm2 must have the fingers of xamp.xm1 to sit over it")
     share = AMP_CURRENT / len(m1.pick("odd"))
+    width = line_width("M1", share, m1.strip_width)
     for c in m1.pick("odd"):
-        width = max(0.25, share / DENSITY["M1"])
-        d.rect("M1", c - width / 2, m1.top, c + width / 2, strap + 0.1)
-    fingers = int(devices["xamp.xm2"]["params"]["ng"])
-    m2_strips = [c + 26 * PITCH for c in m1.strips[:fingers + 1]]
-    top = casc_strap(d, m1.pick("odd"), m2_strips[1::2], strap, AMP_CURRENT)
-    m2 = Mos(d, devices["xamp.xm2"], m1.x + 26 * PITCH, top + 0.2, gate="top")
-    share = AMP_CURRENT / len(m2.pick("odd"))
-    for c in m2.pick("odd"):
-        width = max(0.25, share / DENSITY["M1"])
-        d.rect("M1", c - width / 2, strap + 0.1, c + width / 2, m2.y)
+        d.rect("M1", c - width / 2, m1.top, c + width / 2, m2.y)
+    middle = (m1.top + m2.y) / 2
+    d.rect("M1", m1.strips[1], middle - 0.08, m1.strips[-2], middle + 0.08)
 
     # src: stacks on the even strips, stubs past the gate to a bus below
+    share = AMP_CURRENT / len(m1.pick("even"))
     bus = (m1.strips[0] - 0.105, y0 - 1.9, m1.strips[-1] + 0.105, y0 - 0.9)
-    reach = max(0.3, m1.reach("even", AMP_CURRENT))
+    reach = max(stack_length(share, 0.21), m1.reach("even", AMP_CURRENT))
     for box in m1.stacks("even", y0 + 0.05, y0 + 0.05 + reach, 0.21):
         d.rect("M3", box[0], bus[3], box[2], box[3])
     d.via("M3", "M4", *bus)
     src = bus
 
-    # drain: the same above M2, on a bus wide enough for the whole current
-    bus = (m2.strips[0] - 0.125, m2.top + 0.95, m2.strips[-1] + 0.125, m2.top + 0.95 + AMP_CURRENT / (DENSITY["M3"] + DENSITY["M4"]))
-    reach = max(0.3, m2.reach("even", AMP_CURRENT))
+    # drain: the same above M2, to a bus whose Metal3 and Metal4 together carry the whole current
+    height = math.ceil(AMP_CURRENT / (LINE_LIMIT["M3"][1] + LINE_LIMIT["M4"][1]) / 0.05 - 1e-6) * 0.05
+    bus = (m2.strips[0] - 0.125, m2.top + 0.95, m2.strips[-1] + 0.125, m2.top + 0.95 + height)
+    reach = max(stack_length(share, 0.25), m2.reach("even", AMP_CURRENT))
     for box in m2.stacks("even", m2.top - 0.05 - reach, m2.top - 0.05, 0.25):
         d.rect("M3", box[0], box[1], box[2], bus[1] + 0.1)
-    d.via("M3", "M4", *bus)
     drain = bus
 
-    # mirror cascode over M3, its gate on M2's
-    m3c = Mos(d, devices["xbias.xm3c"], m3.strips[1] - 0.15, m2.y, gate="top")
+    # mirror cascode over M3: ref_drain straight up on the inner strips, iref down the outer ones to M3's gate
+    m3c = Mos(d, devices["xbias.xm3c"], m3.x, m2.y, gate="top")
     low = m3.band([1], y0 + 0.1, y0 + 2.6)
-    high = m3c.band([0], m3c.y + 0.1, m3c.top - 0.1)
+    high = m3c.band([1], m3c.y + 0.1, m3c.top - 0.1)
     d.rect("M2", low[0], low[1], low[2], high[3])
-    ref = m3c.band([1], m3c.y + 0.1, m3c.top - 0.1)
-    d.rect("M2", ref[0], m3.gate[0], ref[2], ref[3])
+    for i in (0, 2):
+        ref = m3c.band([i], m3c.y + 0.1, m3c.top - 0.1)
+        d.rect("M2", ref[0], m3.gate[0], ref[2], ref[3])
+    d.rect("M2", m3.strips[0] - 0.125, m3.gate[0], m3.strips[2] + 0.125, m3.gate[1])
     d.rect("M1", m3c.gate_x[0], m3c.gate[0], m2.gate_x[0], m3c.gate[1])
 
     # monitor cascode over M4, drain on the left
-    m4c = Mos(d, devices["xbias.xm4c"], m4.strips[0] - 0.15, m2.y, gate="top")
+    m4c = Mos(d, devices["xbias.xm4c"], m4.x, m2.y, gate="top")
     low = m4.band([1], y0 + 0.1, y0 + 2.6)
     high = m4c.band([1], m4c.y + 0.1, m4c.top - 0.1)
     d.rect("M2", low[0], low[1], low[2], high[3])
@@ -437,9 +448,10 @@ def amplifier(d, devices, x, y):
     d.rect("M2", m1.x + 1, y, m1.x + 6, m1.gate[1])
     d.label("M2", "gate", m1.x + 3.5, y + 1)
     src = r["src"]
+    middle = center(src)[0]
     for metal in ("M3", "M4"):
-        d.rect(metal, m2.x, y, m2.x + 25, src[3])
-    d.label("M4", "src", m2.x + 12.5, y + 1)
+        d.rect(metal, middle - 12.5, y, middle + 12.5, src[3])
+    d.label("M4", "src", middle, y + 1)
 
     # input cap and its DC return
     rfin, tee = cap(d, devices["xamp.xc1"], x + 2, y + 10)
@@ -473,22 +485,24 @@ def amplifier(d, devices, x, y):
     d.label("M2", "mon_on", m4c.gate_x[0], m4c.gate[1] + 1.5)
 
     # drain out to C2 and the load
+    # The bus needs its Metal3 and Metal4 together for the current, so Via3 stitches it all the way
+    # out to the TopMetal1 stack.
     drain = r["drain"]
-    for metal in ("M3", "M4"):
-        d.rect(metal, drain[0], drain[1], x + 115, drain[3])
-    d.via("M4", "TM1", x + 112, drain[1], x + 115, drain[3])
+    d.via("M3", "M4", drain[0], drain[1], x + 115, drain[3])
+    d.via("M4", "TM1", x + 110, drain[1], x + 115, drain[3])
     top, bottom = cap(d, devices["xamp.xc2"], x + 119, y + 10)
-    d.rect("TM1", x + 112, drain[1], top[0] + 1, drain[3])
+    d.rect("TM1", x + 110, drain[1], top[0] + 1, drain[3])
     d.label("TM1", "drain", x + 113.5, (drain[1] + drain[3]) / 2)
     d.label("M5", "rfout", bottom[2] - 0.3, bottom[1] + 1)
     low, high = res(d, devices["xamp.xrshunt"], x + 104, y + 25.5)
     d.rect("M1", low[0], drain[1] + 0.6, low[2], low[3])
-    d.via("M1", "M4", low[0], drain[1] + 0.6, low[2], drain[3])
+    d.via("M1", "M3", low[0], drain[1] + 0.6, low[2], drain[3])
     shunt_top = high
     low, high = res(d, devices["xamp.xrload"], x + 102, y + 36)
     d.rect("M1", shunt_top[0], shunt_top[1], shunt_top[2], low[3])
-    d.rect("M1", shunt_top[2] + 0.5, low[1] - 2, low[2], low[3])
-    d.via("M1", "M4", shunt_top[2] + 0.5, low[1] - 2, low[2], low[1] - 0.2)
+    # The kit's head strip is 0.3 um of Metal1, so the load current leaves the head over its whole width.
+    d.rect("M1", low[0], low[1] - 2, low[2], low[3])
+    d.via("M1", "M4", low[0], low[1] - 2, low[2], low[1] - 0.2)
     d.label("M4", "peak", shunt_top[2] + 2, low[1] - 1)
     d.rect("M1", high[0], high[1], high[2], high[3] + 2.5)
     d.via("M1", "TM1", high[0], high[3], high[2], high[3] + 2.5)
