@@ -15,6 +15,9 @@ rin src_in rfin 50
 vout src_out 0 dc 0 ac 0
 rout src_out rfout 50
 
+* det_in goes by its name in the extracted core (xdet/det_in becomes xdet_det_in), since signoff
+* renames probes only on a core placed at the deck's top level. The bench needs the drawn core.
+
 * SUPERPOSITION
 * det_in = T v(rfin) + L v(rfout), with T and L the transfers with the other port shorted.
 * Driving each port in turn gives two equations, so the path from one port through the
@@ -28,13 +31,13 @@ set supply_v = $&supply
 ac lin 1 4g 4g
 let in_a = v(rfin)
 let out_a = v(rfout)
-let det_a = v(xboard.xdut.xcore.xdet.det_in)
+let det_a = v(xboard.xdut.xcore.xdet_det_in)
 alter vin ac = 0
 alter vout ac = 1
 ac lin 1 4g 4g
 let in_b = v(rfin)
 let out_b = v(rfout)
-let det_b = v(xboard.xdut.xcore.xdet.det_in)
+let det_b = v(xboard.xdut.xcore.xdet_det_in)
 let determinant = ac1.in_a * out_b - ac1.out_a * in_b
 let from_rfin = (ac1.det_a * out_b - det_b * ac1.out_a) / determinant
 let from_rfout = (ac1.in_a * det_b - in_b * ac1.det_a) / determinant
@@ -50,13 +53,13 @@ alter vout ac = 0
 ac lin 1 4g 4g
 let in_a = v(rfin)
 let out_a = v(rfout)
-let det_a = v(xboard.xdut.xcore.xdet.det_in)
+let det_a = v(xboard.xdut.xcore.xdet_det_in)
 alter vin ac = 0
 alter vout ac = 1
 ac lin 1 4g 4g
 let in_b = v(rfin)
 let out_b = v(rfout)
-let det_b = v(xboard.xdut.xcore.xdet.det_in)
+let det_b = v(xboard.xdut.xcore.xdet_det_in)
 let determinant = ac3.in_a * out_b - ac3.out_a * in_b
 let from_rfin = (ac3.det_a * out_b - det_b * ac3.out_a) / determinant
 let from_rfout = (ac3.in_a * det_b - in_b * ac3.det_a) / determinant

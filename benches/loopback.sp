@@ -57,11 +57,12 @@ meas tran rfout_rms rms v(rfout) from=412n to=422n
 let rfin_amp_mv = rfin_rms * sqrt(2) * 1e3
 let rfout_amp_mv = rfout_rms * sqrt(2) * 1e3
 print rfin_amp_mv rfout_amp_mv
-* Drop across the detector's rppd load, its current times the load
-meas tran det_top_v0 avg v(xboard.xdut.xcore.xdet.load_top) from=2n to=22n
-meas tran det_drain_v0 avg v(xboard.xdut.xcore.xdet.drain) from=2n to=22n
-meas tran det_top_vt avg v(xboard.xdut.xcore.xdet.load_top) from=412n to=422n
-meas tran det_drain_vt avg v(xboard.xdut.xcore.xdet.drain) from=412n to=422n
+* Drop across the detector's rppd load, its current times the load. Inner nets go by their
+* names in the extracted core, so the bench needs the drawn core.
+meas tran det_top_v0 avg v(xboard.xdut.xcore.xdet_load_top) from=2n to=22n
+meas tran det_drain_v0 avg v(xboard.xdut.xcore.xdet_drain) from=2n to=22n
+meas tran det_top_vt avg v(xboard.xdut.xcore.xdet_load_top) from=412n to=422n
+meas tran det_drain_vt avg v(xboard.xdut.xcore.xdet_drain) from=412n to=422n
 let det_load_v0 = det_top_v0 - det_drain_v0
 let det_load_vt = det_top_vt - det_drain_vt
 * Current through the load at its drawn 196 kohm, which leaves out the resistor corner
