@@ -281,3 +281,18 @@ and M2's sizes, extracted alone, already give about 66 fF, from the side couplin
 the kit's source and drain strips inside each device. We kept the redrawn straps and
 did not shrink them further, since they carry 12 mA and the strips inside the
 devices already run near the kit's current limit for Metal1.
+
+Run time on the extracted core
+------------------------------
+
+Magic extracts every finger as its own transistor, so the core's netlist holds 270
+MOS devices against about 50 in the schematic. One loopback run at tt took about 290 s
+of CPU against 76 s on the schematic (20 ns of the same deck: 13.6 s against 4.2 s
+with the fingers merged, ngspice alone). We tried a netlist with the parallel
+fingers merged back into one device each, which the sign-off command accepts as the
+project's own extraction. At tt it read S21 at 4 GHz of 11.75 dB against 10.56 dB
+finger by finger, and S11 at most -12.5 dB against -16.4 dB. The sign-off manual
+notes that RF transistors simulated finger by finger carry up to 20% more gate
+capacitance, so the two netlists are different models of the same layout. We kept
+Magic's finger-by-finger netlist, the more pessimistic of the two, and took the run
+time.
