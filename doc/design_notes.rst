@@ -287,8 +287,8 @@ Run time on the extracted core
 
 Magic extracts every finger as its own transistor, so the core's netlist holds 270
 MOS devices against about 50 in the schematic. One loopback run at tt took about 290 s
-of CPU against 76 s on the schematic (20 ns of the same deck: 13.6 s against 4.2 s
-with the fingers merged, ngspice alone). We tried a netlist with the parallel
+of CPU against 76 s on the schematic (the first 20 ns of the deck took 13.6 s with
+ngspice alone). We tried a netlist with the parallel
 fingers merged back into one device each, which the sign-off command accepts as the
 project's own extraction. At tt it read S21 at 4 GHz of 11.75 dB against 10.56 dB
 finger by finger, and S11 at most -12.5 dB against -16.4 dB. The sign-off manual
