@@ -286,9 +286,9 @@ Run time on the extracted core
 ------------------------------
 
 Magic extracts every finger as its own transistor, so the core's netlist holds 270
-MOS devices against about 50 in the schematic. One loopback run at tt took about 290 s
-of CPU against 76 s on the schematic (the first 20 ns of the deck took 13.6 s with
-ngspice alone). We tried a netlist with the parallel
+MOS devices against about 50 in the schematic. The first 20 ns of the loopback deck at
+tt took 13.6 s of CPU with ngspice alone, so a whole run takes about 290 s against 76 s
+on the schematic. We tried a netlist with the parallel
 fingers merged back into one device each, which the sign-off command accepts as the
 project's own extraction. At tt it read S21 at 4 GHz of 11.75 dB against 10.56 dB
 finger by finger, and S11 at most -12.5 dB against -16.4 dB. The sign-off manual
