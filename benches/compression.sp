@@ -28,7 +28,7 @@ bin_phase ip 0 v = v(rfout) * sin(2 * pi * 4g * time)
 bquadrature qp 0 v = v(rfout) * cos(2 * pi * 4g * time)
 
 .control
-tran 2p 64n 0 2p
+tran 5p 64n 0 5p
 let level = 0
 while level < 16
   let start = level * 4n + 1.5n

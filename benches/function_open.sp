@@ -10,7 +10,7 @@ vtone tone 0 sin(0 20m 4g)
 rsrc tone rfin 50
 rload rfout 0 50
 
-.tran 2p 25n
+.tran 10p 25n
 .meas tran vout_rms rms v(rfout) from=15n to=25n
 .meas tran gain_db param='10 * log10(vout_rms^2 / 50 / 1e-6)'
 .meas tran tm0_v avg v(tm0) from=15n to=25n

@@ -11,7 +11,7 @@ rtin tin 0 50
 rsrc rfin 0 50
 rload rfout 0 50
 
-.tran 10p 60n
+.tran 100p 60n
 * imon sinks through its 2 kohm load from vsup; M1's current leaves through the src bond wire
 .meas tran imon_ua avg par('(v(vsup) - v(imon)) / 2k * 1e6') from=40n to=60n
 .meas tran m1_ma avg par('i(v.xboard.vsense_src) * 1e3') from=40n to=60n

@@ -11,7 +11,7 @@ rtin tin 0 50
 rsrc rfin 0 50
 rload rfout 0 50
 
-.tran 10p 60n
+.tran 100p 60n
 * Supply current includes iref, which the bench draws from vsup
 .meas tran supply_ma avg par('-i(vsup) * 1e3') from=40n to=60n
 .meas tran supply_mw param='supply_ma * vdd'
