@@ -279,8 +279,27 @@ which 42 fF is to src and 23 fF to drain. Redrawing the straps so that no src or
 drain metal crosses the casc strips took it to 74.4 fF. Two bare transistors of M1's
 and M2's sizes, extracted alone, already give about 66 fF, from the side coupling of
 the kit's source and drain strips inside each device. We kept the redrawn straps and
-did not shrink them further, since they carry 12 mA and the strips inside the
-devices already run near the kit's current limit for Metal1.
+did not shrink them further, since they carry 12 mA.
+
+M2 then became 100 fingers of 1.68 um (below), so its 50 inner strips stand straight
+over M1's and each casc column runs up in Metal1, joined across the rows by one
+minimum-width line. casc now extracts 70.7 fF.
+
+Current density in the cascode
+------------------------------
+
+The kit's nmos PCell leaves each source and drain strip as bare Metal1 about 0.16 um
+wide, which the SG13G2 process specification (section 2.15, maximum current
+densities at 105 C) rates at 0.36 mA. With M2 as 50 fingers of 3.36 um, each of its
+strips carried 0.48 mA at 12 mA. M2 is now 100 fingers of 1.68 um, so every strip of
+M1 and M2 carries at most 0.26 mA at 13.2 mA, the highest M1 current over the
+mismatch samples. M3c became two of M2's fingers to keep the mirror at 1:50. A
+check of the amplifier's wiring against the same table found four more places over
+their limits, all fixed in the drawing: the drain bus had Via3 only over M2, the
+drain's TopVia1 stack had 9 cuts (12.6 mA), Rload's lower head fed its via stack
+sideways through 0.3 um of Metal1, and the src exit sat at the end of its bus. The
+drain bus now runs at its limit, 13.2 mA in 3.3 um of Metal3 and Metal4. On the
+schematic the change moved S21 at ss_hot from 9.07 to 9.05 dB.
 
 Run time on the extracted core
 ------------------------------

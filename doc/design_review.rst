@@ -197,9 +197,9 @@ failing cases are those of that review.
        amplifier out by superposition. The loading bench drives the whole core
        with C1 and C2 bootstrapped. det_in is drawn short, beside the second series
        switches.
-     - Rows tap_isolation, tap_isolation_ref, tap_transfer_ref and
-       tap_transfer_thru on the extracted core. The loading bench's figures are
-       printed and recorded in the README.
+     - Rows tap_isolation, tap_isolation_ref, tap_transfer_ref,
+       tap_transfer_thru and loading_rfin on the extracted core. rfout's loading
+       figure is printed and recorded in the README.
    * - S6
      - serious
      - rfin and rfout had no DC path on chip, and \|delta\| at 10 MHz was 0.99966.
@@ -215,8 +215,11 @@ failing cases are those of that review.
      - minor
      - The cascode M2 adds more than half as much output noise as M1 at 4 GHz,
        mostly through the casc node's capacitance.
-     - M2 is drawn straight above M1 with short casc straps.
-     - The noise figure on the schematic and on the extracted core, in the README.
+     - M2 is 100 fingers of 1.68 um drawn straight above M1, and each of M1's casc
+       strips runs up into M2's. casc extracts 70.7 fF, of which about 66 fF lies
+       inside the two devices.
+     - The noise figure on the schematic and on the extracted core, in the README,
+       and the casc note in the design notes.
    * - S9
      - serious
      - The load peaked near 2.5 GHz, with S21 falling 4.5 dB across the band and
