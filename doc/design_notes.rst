@@ -298,8 +298,7 @@ check of the amplifier's wiring against the same table found four more places ov
 their limits, all fixed in the drawing: the drain bus had Via3 only over M2, the
 drain's TopVia1 stack had 9 cuts (12.6 mA), Rload's lower head fed its via stack
 sideways through 0.3 um of Metal1, and the src exit sat at the end of its bus. The
-drain bus now runs at its limit, 13.2 mA in 3.3 um of Metal3 and Metal4. On the
-schematic the change moved S21 at ss_hot from 9.07 to 9.05 dB.
+drain bus now runs at its limit, 13.2 mA in 3.3 um of Metal3 and Metal4.
 
 Run time on the extracted core
 ------------------------------
