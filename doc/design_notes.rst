@@ -314,3 +314,51 @@ notes that RF transistors simulated finger by finger carry up to 20% more gate
 capacitance, so the two netlists are different models of the same layout. We kept
 Magic's finger-by-finger netlist, the more pessimistic of the two, and took the run
 time.
+
+rfin amplitude on the extracted core
+------------------------------------
+
+The extracted core added about 8 fF on rfin and x, and the rfin amplitude in
+loopback fell to 4.46 mV at ss_hot and 4.44 mV at tt at 85 C and 1.14 V, against
+the 4.5 mV own rows (ss_hot from an interrupted ``signoff run signoff/tauna.toml`` on
+commit f74dce6, the hot tt case from ``make calibrate`` on commit ec10ed3, both on
+the extracted core). A small-signal deck of the injection path
+(tin through S_inj and Cc to rfin, in the reference setting) matched the transient
+within 0.3% and was used to compare fixes, each on a redrawn and extracted copy of
+the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - S_inj, Cc
+     - rfin at ss_hot (mV)
+     - rfin at ff, 85 C, 1.14 V (mV)
+     - rfin loading at ss_hot (fF)
+   * - 40 um, 1.13 pF (before)
+     - 4.47
+     -
+     - 57.3
+   * - 60 um, 1.13 pF
+     - 4.73
+     -
+     - 70.1
+   * - 50 um, 1.13 pF
+     - 4.63
+     - 4.47
+     - 63.8
+   * - 50 um, 1.65 pF
+     - 4.83
+     - 4.75
+     - 68.8
+   * - 40 um, 1.65 pF
+     - 4.66
+     - 4.60
+     - 62.2
+   * - 40 um, 2.06 pF (chosen)
+     - 4.73
+     - 4.69
+     - 65.9
+
+A wider switch buys amplitude with drain junction on x, which rfin sees through Cc,
+so a larger Cc is the cheaper lever. Cc keeps its 27.5 um width, which the layout
+leaves no room to widen, and grows to 50 um in height.
