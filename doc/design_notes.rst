@@ -315,6 +315,16 @@ capacitance, so the two netlists are different models of the same layout. We kep
 Magic's finger-by-finger netlist, the more pessimistic of the two, and took the run
 time.
 
+The benches whose circuit is static (power and monitor) now run with a 100 ps step,
+the whole-circuit and core gain benches with 10 ps instead of 2 ps, and the
+compression sweep with 5 ps. The whole-circuit gain at tt moved from 10.559 dB at
+2 ps to 10.534 dB at 10 ps on the extracted core (``signoff sim
+signoff/tauna.toml function --corner tt``, before and after). The loopback bench
+keeps its 10 ps step, which its numerical error needs, and its time limit is 30
+minutes, since a cold corner runs about 12 ms a time point against 7 ms at tt.
+The whole of ``.ci/run`` then took 2162 s on 8 cores (commit 6506057), over the
+30-minute aim, which stays on the pending list.
+
 rfin amplitude on the extracted core
 ------------------------------------
 

@@ -15,7 +15,7 @@ circuit lets a tester measure the gain with one CW tone and a DC voltmeter.
    |                                             |                    |
    |                                             Lb                   M2 (gate on vdd)
    |                              iref --- M3 --- vb (cmim)            |
-   |                                                                 drain --- Lload --- Rload --- vdd
+   |                                                                 drain --- Lload || Rshunt --- Rload --- vdd
  tap_ref                                                               |
    |                                                                   C2
    |                                                                   |
@@ -26,48 +26,68 @@ circuit lets a tester measure the gain with one CW tone and a DC voltmeter.
 
 ## Results
 
-Every figure below is schematic, with junction areas and wire-load estimates.
-The binding limits are the specification's. A limit marked (own) is a row of the
-project's configuration, and one marked (plan) is a budget that no row holds.
-Each figure is the worst over the band or sweep that its row names. All come from
-one run of `signoff run signoff/tauna.toml` (by `make check` in `.ci/run`, in a fresh
-clone of commit 14b079c on 2026-12-23), whose logs are in
-`build/signoff/tauna/spec/`. The mismatch column is the loopback bench's 20
-fixed-seed samples at tt in the same run.
+Every binding row of the specification that is built is met on the extracted core
+at every corner and over the mismatch samples. The limits are the specification's; a
+limit marked (own) is a row of the project's configuration, and one marked (plan) is
+a budget that no row holds. Each figure is the worst over the band or sweep that its
+row names. The columns come from three runs:
 
-| figure (schematic) | limit | tt | ss_hot | ss_cold | ff_cold | mismatch, 20 samples |
+- A: `signoff run signoff/tauna.toml` on commit 8d3d21d, schematic with wire-load
+  estimates, before the core was drawn (M2 then 50 fingers of 3.36 um, Cc 1 pF, no
+  loading row). Its figures are in build/signoff/tauna/spec/ of that run.
+- B: `.ci/run` (`make check`) in a fresh clone of commit 6506057 with an empty HOME,
+  `signoff run signoff/tauna.toml`. tauna_core is the netlist that Magic extracts
+  from the drawn core, finger by finger, with its wiring capacitance; the decoder's
+  standard cells and the lumped inductors stay SPICE, which is why signoff labels
+  these rows "on the schematic". It took 2162 s for the whole of `.ci/run`.
+- C: `signoff run signoff/tauna_core.toml` in the same CI run: zero DRC errors, an
+  LVS match and core_gain on the extracted core (SIGNOFF PASS).
+
+| figure | limit | schematic, worst of four corners (A) | extracted tt (B) | extracted ss_hot (B) | extracted ss_cold (B) | extracted ff_cold (B) |
 |---|---|---|---|---|---|---|
-| S21, 3.1 to 4.9 GHz, lowest (dB) | at least 8 | 10.66 | 9.99 | 10.62 | 11.09 | |
-| S11, 3.1 to 4.9 GHz, highest (dB) | at most -7 | -22.6 | -22.4 | -22.3 | -21.5 | |
-| S11 at 4 GHz | (plan: within 0.08 of tt) | 0.024 - j0.064 | 0.006 - j0.055 | 0.024 - j0.060 | 0.023 - j0.080 | |
-| 20 log\|1 + S11\| at 4 GHz (dB) | | 0.226 | 0.061 | 0.220 | 0.222 | |
-| noise figure, 3.1 to 4.9 GHz, highest (dB) | at most 4.5 | 1.70 | 1.99 | 1.35 | 1.39 | |
-| noise figure at 4 GHz (dB) | stretch: at most 3.5 at tt | 1.45 | 1.77 | 1.18 | 1.15 | |
-| K, 10 MHz to 20 GHz, lowest | above 1 | 1.64 | 1.73 | 1.75 | 1.60 | |
-| \|delta\|, 10 MHz to 20 GHz, highest | below 1 | 0.99965 | 0.99966 | 0.99966 | 0.99964 | |
-| supply power, test state off (mW) | at most 20 at tt | 14.49 | 12.94 | 12.74 | 16.06 | |
-| M1 current (mA) | (plan: at most 14) | 11.83 | 11.11 | 10.94 | 12.51 | |
-| whole-circuit gain, -30 dBm at 4 GHz (dB) | at least 8 | 12.74 | 12.06 | 12.68 | 13.22 | |
-| the same with tm0 and tm1 open (dB) | at least 8 (own) | 12.74 | | | 13.22 | |
-| loopback error after K (dB) | within 2 | 0 (K is set here) | 0.16 | 0.01 | -0.02 | -0.14 to 0.06, sigma 0.059 (stretch: at most 0.4) |
-| rfin amplitude in loopback (mV) | at least 4.5 (own) | 4.75 | 4.59 | 4.80 | 4.74 | |
-| \|Vr - V0\| (mV) | at least 0.5 (own) | 1.07 | 0.71 | 1.56 | 1.53 | |
-| \|Vt - V0\| (mV) | at least 0.5 (own) | 18.6 | 10.9 | 26.7 | 29.6 | |
-| idle tap isolation at 4 GHz (dB) | at least 45 (own) | 72.7 | 71.0 | 70.1 | 73.8 | |
-| tap transfer at 4 GHz | at least 0.65 (own) | 0.754 | 0.743 | 0.722 | 0.744 | |
-| monitor reading 100 I(imon)/I(M1) (%) | 90 to 110 (own) | 101.9 | 101.6 | 102.0 | 102.0 | |
-| monitor ratio I(M1)/I(imon) | | 98.2 | 98.4 | 98.0 | 98.0 | |
-| test circuitry on rfin, off (fF) | (plan: at most 70) | 36.0 | 37.3 | 36.9 | 35.0 | |
-| test circuitry on rfout, off (fF) | (plan: at most 15) | 4.9 | 5.2 | 5.1 | 4.7 | |
+| S21, 3.1 to 4.9 GHz, lowest (dB) | at least 8 | 9.07 | 9.13 | 8.58 | 9.30 | 9.39 |
+| S11, 3.1 to 4.9 GHz, highest (dB) | at most -7 | -21.1 | -16.5 | -15.8 | -16.5 | -16.0 |
+| S22, 3.1 to 4.9 GHz, highest (dB) | at most -8 (own; stretch -10) | -8.86 | -9.32 | -8.53 | -8.29 | -9.70 |
+| S21 ripple in band (dB) | at most 2.5 (own; stretch 1) | 1.69 | 1.83 | 1.99 | 1.91 | 1.68 |
+| noise figure, 3.1 to 4.9 GHz, highest (dB) | at most 4.5 | 2.28 | 1.99 | 2.42 | 1.60 | 1.64 |
+| noise figure at 4 GHz (dB) | stretch: at most 3.5 at tt | 1.72 | 1.79 |  |  |  |
+| K, 10 MHz to 20 GHz, lowest | above 1 | 6.75 | 6.00 | 5.96 | 6.65 | 6.38 |
+| \|delta\|, 10 MHz to 20 GHz, highest | below 1 | 0.9621 | 0.9581 | 0.9621 | 0.9614 | 0.9534 |
+| supply power, test state off (mW) | at most 20 at tt | 14.85 | 14.85 |  |  |  |
+| M1 current (mA) | at most 14 (own) | 12.22 | 12.14 | 12.09 | 12.03 | 12.21 |
+| input 1 dB compression, transistor sweep (dBm) | at least -22 (own) | -7.1 | -6.4 | -6.8 | -7.2 | -6.6 |
+| whole-circuit gain, -30 dBm at 4 GHz (dB) | at least 8 | 10.38 | 10.53 | 10.03 | 10.72 | 10.74 |
+| the same with tm0 and tm1 open (dB) | at least 8 (own) | 10.81 | 10.53 |  |  | 10.74 |
+| loopback error after K (dB) | within 2 | -0.14 to 0.08 | 0.00 | 0.27 | -0.05 | -0.11 |
+| rfin amplitude in loopback (mV) | at least 4.5 (own) | 4.69 | 4.99 | 4.72 | 5.03 | 5.11 |
+| \|Vr - V0\| (mV) | at least 0.5 (own) | 0.74 | 1.16 | 0.72 | 1.67 | 1.77 |
+| \|Vt - V0\| (mV) | at least 0.5 (own) | 7.6 | 14.0 | 8.3 | 20.8 | 21.8 |
+| idle through tap isolation at 4 GHz (dB) | at least 45 (own) | 66.0 | 73.0 | 76.0 | 74.3 | 68.5 |
+| idle reference tap isolation at 4 GHz (dB) | at least 45 (own) | 53.4 | 60.7 | 65.0 | 62.9 | 55.2 |
+| reference tap transfer at 4 GHz | at least 0.65 (own) | 0.721 | 0.748 | 0.734 | 0.716 | 0.740 |
+| through tap transfer at 4 GHz | at least 0.65 (own) | 0.721 | 0.749 | 0.735 | 0.716 | 0.740 |
+| capacitance on rfin, off, C1 bootstrapped (fF) | at most 70 (own) |  | 65.1 | 65.9 | 65.4 | 64.3 |
+| monitor reading 100 I(imon)/I(M1) (%) | 90 to 110 (own) | 99.0 to 99.6 | 100.2 | 100.2 | 100.3 | 100.3 |
+| drawn core alone, gain at 4 GHz (dB) | at least 8 | | 10.53 (C) | 10.03 (C) | 10.72 (C) | 10.73 (C) |
+| capacitance on rfout, off, C2 bootstrapped (fF) | (plan: 15 for the test circuitry alone) | | 17.0 | 17.0 | 17.0 | 16.9 |
+| S11 at 4 GHz | (plan: within 0.08 of tt) | | -0.036 - j0.107 | -0.061 - j0.090 | -0.027 - j0.100 | -0.029 - j0.128 |
 
-The monitor reading in percent was added to the monitor bench after that run.
-Its figures are from `signoff sim signoff/tauna.toml monitor --corner CORNER` at each
-corner on the commit that added it, and they are the inverse of the ratio row.
+Over the 20 fixed-seed mismatch samples at tt (run B, extracted) the loopback error
+spans -0.08 to 0.09 dB with a sigma of 0.044 dB (stretch row: at most 0.4 dB), the
+monitor reads 90.6 to 103.4% with a sigma of 3.2%, and M1 carries 11.67 to 13.11 mA.
+At ff with 85 C and 1.14 V the rfin amplitude is 4.68 mV (own row
+loopback_rfin_fast_hot). The stretch rows for S22 (-10 dB) and S21 ripple (1 dB) are
+missed at every corner, and stay printed. The noise figure at 4 GHz and tt rose from
+1.72 dB on the schematic (A) to 1.79 dB extracted (B); the casc node, which the
+review found to set much of M2's noise, extracts 70.7 fF.
 
-K = 0.344 dB was derived from the tt run of the loopback bench (`make calibrate`),
-so the tt loopback error is zero by construction. Input compression, the model's
-agreement with the transistors, and the decoder's testbench and flow rows are not
-built yet and stand in `signoff/pending`.
+K = -0.252 dB was derived from the tt loopback run on the extracted core
+(`make calibrate`, commit 7b4f3a7), so the tt loopback error is zero by
+construction. The rfin loading figure holds the DC return, the plates' parasitics
+and the wiring as well as the test circuitry, and rfout's does too, so neither
+resolves the plan's budget for the test circuitry alone. Input compression from the
+model, the model's agreement with the transistors, and the decoder's testbench and
+flow rows are not built yet and stand in `signoff/pending`, with the CI time.
 
 ## Test states
 
@@ -101,14 +121,27 @@ G = 10 log10((Vt - V0)/(Vr - V0)) + K, where K is the constant in
 | imon | out | bias monitor current sink, I(M1)/100 |
 
 The tap switches sit directly on rfin and rfout, and the coupler's switch on tin.
-In loopback, rfin, rfout and tin must therefore be at 0 V DC. Where a neighbouring
-stage is biased, it needs an external DC block and a DC return to ground.
+rfin and rfout return to vss on chip through 4.7 kohm each, so they sit at 0 V DC
+whatever the user's network. A biased neighbouring stage needs an external DC block,
+and tin must be at 0 V DC in loopback.
+
+## Layout
+
+tauna_core holds every kit device of the IP: the cascode pair with the mirror and
+monitor in M1's row, the coupling and decoupling capacitors, the detector with its
+taps, the coupler and the pull-downs. It measures 225 by 245 um (55,125 um2) and is
+drawn by `scripts/draw_core.py` from the kit's PCells (`make layout`), with
+`doc/layout.png` made from it by `scripts/plot_layout.py`. Lg, Lb and Lload stay
+lumped models outside it, in circuits/tauna.spice. The decoder is placed by the
+standard-cell flow, which is not built yet.
+
+![tauna_core](doc/layout.png)
 
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Yosys with
-read_slang, Python 3.11 with pytest, and `signoff`, the sign-off command installed on
-the machine (`signoff help`). `signoff run` prints a verdict as its last line, and only
+read_slang, Python 3.11 with pytest, gdstk and the klayout module, and `signoff`, the
+sign-off command installed on the machine (`signoff help`). `signoff run` prints a verdict as its last line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list
 in `signoff/pending`, which `make check` prints.
 
@@ -116,8 +149,13 @@ in `signoff/pending`, which `make check` prints.
 
 | command | what it does |
 |---|---|
-| `make` | installs pytest, builds the decoder netlist and runs every bench at tt |
-| `make check` | the pytest tests, then `signoff run` on every configuration in `signoff/` |
+| `make` | installs the Python packages, builds the decoder netlist, draws the core and runs every bench at tt |
+| `make check` | draws the core, runs the pytest tests and our own layout-rule measurement, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws tauna_core into `build/layout/tauna_core.gds` |
+| `make layout-rules` | measures LU.b and the wide-metal spacing on the drawn core |
+| `make calibrate` | derives K from the tt loopback run into `tauna/calibration.toml` |
+| `make -j4 crossings` | every bench at the four crossing corners, outside CI (doc/crossings.rst) |
+| `make doc/layout.png` | the layout plot |
 | `make gmid` | the gm/ID table of sg13_lv_nmos in `build/gmid/` |
 
 `.ci/run` installs the packages it uses and calls `make check`.
@@ -130,8 +168,8 @@ in `signoff/pending`, which `make check` prints.
 | models/ | the lumped inductor and bond-wire models |
 | rtl/ | the test-state decoder in SystemVerilog |
 | benches/ | plain ngspice decks, one per measured figure group |
-| tauna/ | product Python: the gm/ID reader and the loopback converter |
-| scripts/ | the gm/ID sweep, the K derivation and the decoder netlist writer |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tauna/ | product Python: the gm/ID reader, the loopback converter, the compression point and our own layout-rule measurement |
+| scripts/ | the core's drawing and plot, the gm/ID sweep, the K derivation, the decoder netlist writer and the crossings table |
+| signoff/ | the sign-off configurations (the whole IP and the drawn core), the locked limits, the crossing corners and the pending list |
 | tests/ | pytest tests, the project's own cases and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossings and the layout plot |
