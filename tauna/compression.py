@@ -1,9 +1,10 @@
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+from tauna.benchlog import run_log
 
 POINT = re.compile(r"^\s*sweep_point\b(.*)$")
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
@@ -64,12 +65,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        log = arguments.log
+        log = run_log(arguments.log)
         if log is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise CompressionError("no --log given and SIGNOFF_DIR is not set")
-            log = Path(folder) / "run.log"
+            raise CompressionError("no --log given and SIGNOFF_DIR is not set")
         try:
             text = Path(log).read_text(errors="replace")
         except OSError as error:

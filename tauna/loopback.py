@@ -1,12 +1,13 @@
 import argparse
 import math
 import numbers
-import os
 import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from tauna.benchlog import run_log
 
 READINGS = ("v0", "vr", "vt", "s21_ac_db")
 CALIBRATION = Path(__file__).with_name("calibration.toml")
@@ -127,12 +128,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        log = arguments.log
+        log = run_log(arguments.log)
         if log is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise LoopbackError("no --log given and SIGNOFF_DIR is not set")
-            log = Path(folder) / "run.log"
+            raise LoopbackError("no --log given and SIGNOFF_DIR is not set")
         readings = read_log(log)
         calibration = read_calibration(arguments.calibration)
         gain = gain_db(readings["v0"], readings["vr"], readings["vt"], calibration.k_db)
