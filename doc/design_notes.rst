@@ -266,7 +266,7 @@ signoff/tauna_core.toml``.
 - KLayout does not write PCell variants of a library into the GDS ("nmos$1" was
   missing). Each variant is copied into a plain cell before writing.
 - The PCell's bends parameter makes l the length of each segment, so an rppd of
-  385 um with b = 9 read 3.86 mm. The long detector resistors are drawn as equal
+  385 um with b = 9 read 3.86 mm in the LVS of a draft. The long detector resistors are drawn as equal
   straight pieces in series (xrload 9 by 42.78 um, xrrep 5 by 38.4 um, xravg 3 by
   32 um), which LVS merges.
 - The 3 um drain bus (12 mA) first ran over Rshunt. Rshunt moved up by 2.5 um.
@@ -274,8 +274,10 @@ signoff/tauna_core.toml``.
 Capacitance on casc
 -------------------
 
-The schematic carried a 5 fF estimate on casc. The extracted core has 75.6 fF, of
-which 42 fF is to src and 23 fF to drain. Redrawing the straps so that no src or
+The schematic carried a 5 fF estimate on casc. The first drawing extracted 75.6 fF,
+of which 42 fF is to src and 23 fF to drain (``signoff extract
+signoff/tauna_core.toml tauna_core`` on drafts of the drawing, not kept, as for the
+other figures of this paragraph). Redrawing the straps so that no src or
 drain metal crosses the casc strips took it to 74.4 fF. Two bare transistors of M1's
 and M2's sizes, extracted alone, already give about 66 fF, from the side coupling of
 the kit's source and drain strips inside each device. We kept the redrawn straps and
@@ -283,7 +285,8 @@ did not shrink them further, since they carry 12 mA.
 
 M2 then became 100 fingers of 1.68 um (below), so its 50 inner strips stand straight
 over M1's and each casc column runs up in Metal1, joined across the rows by one
-minimum-width line. casc now extracts 70.7 fF.
+minimum-width line. casc now extracts 70.7 fF and det_in 6.4 fF (``signoff extract
+signoff/tauna_core.toml tauna_core`` on commit b33034b).
 
 Current density in the cascode
 ------------------------------
@@ -294,8 +297,8 @@ densities at 105 C) rates at 0.36 mA. With M2 as 50 fingers of 3.36 um, each of 
 strips carried 0.48 mA at 12 mA. M2 is now 100 fingers of 1.68 um, so every strip of
 M1 and M2 carries at most 0.26 mA at 13.2 mA, the highest M1 current over the
 mismatch samples. M3c became two of M2's fingers to keep the mirror at 1:50. A
-check of the amplifier's wiring against the same table found four more places over
-their limits, all fixed in the drawing: the drain bus had Via3 only over M2, the
+check of the amplifier's wiring against the same table, worked by hand from the
+drawing's widths and cut counts, found four more places over their limits, all fixed in the drawing: the drain bus had Via3 only over M2, the
 drain's TopVia1 stack had 9 cuts (12.6 mA), Rload's lower head fed its via stack
 sideways through 0.3 um of Metal1, and the src exit sat at the end of its bus. The
 drain bus now runs at its limit, 13.2 mA in 3.3 um of Metal3 and Metal4.
@@ -324,6 +327,14 @@ keeps its 10 ps step, which its numerical error needs, and its time limit is 30
 minutes, since a cold corner runs about 12 ms a time point against 7 ms at tt.
 The whole of ``.ci/run`` then took 2162 s on 8 cores (commit 6506057), over the
 30-minute aim, which stays on the pending list.
+
+rfin amplitude at the hot crossings
+-----------------------------------
+
+At the crossings x_ff_hot_lv and x_ss_hot_bcs the rfin amplitude in loopback came to
+4.48 and 4.49 mV against the 4.5 mV own row, since S_inj has its highest resistance
+hot and Cc is 10% small with best-case capacitors. Cc grew from 1.0 to 1.13 pF, and
+the case became the own row loopback_rfin_fast_hot (doc/crossings.rst, schematic).
 
 rfin amplitude on the extracted core
 ------------------------------------
@@ -372,3 +383,24 @@ the core.
 A wider switch buys amplitude with drain junction on x, which rfin sees through Cc,
 so a larger Cc is the cheaper lever. Cc keeps its 27.5 um width, which the layout
 leaves no room to widen, and grows to 50 um in height.
+
+Inner nets of the extracted core
+--------------------------------
+
+The isolation and loopback benches first probed det_in and the detector's load as
+``xboard.xdut.xcore.xdet.det_in``, which the extracted core does not have: Magic's
+netlist is flat and names the net ``xdet_det_in``, and signoff renames such probes
+only on a core placed at the deck's top level (``signoff sim`` of a scratch deck
+with the core at the top, which it renamed, and of one with the core inside
+``tauna``, which it did not). Both benches now use the extracted names, so they need
+the drawn core.
+
+Planted fault after the core was drawn
+--------------------------------------
+
+The Lb bypass fault patched only circuits/bias.spice. Once every row ran on the
+extracted core, a schematic-only patch no longer changed what was simulated, and
+its context lines broke when the wire-load estimates left bias.spice. The patch now
+removes the bypass from the schematic and from the drawing, the fault rebuilds the
+GDS first, and LVS of the patched copy still matches, so the s11 row catches it
+(faults check of ``signoff run signoff/tauna.toml`` in CI on commit b33034b).

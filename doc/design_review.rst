@@ -216,8 +216,8 @@ failing cases are those of that review.
      - The cascode M2 adds more than half as much output noise as M1 at 4 GHz,
        mostly through the casc node's capacitance.
      - M2 is 100 fingers of 1.68 um drawn straight above M1, and each of M1's casc
-       strips runs up into M2's. casc extracts 70.7 fF, of which about 66 fF lies
-       inside the two devices.
+       strips runs up into M2's. casc extracts 70.7 fF (commit b33034b), of which
+       about 66 fF lies inside the two devices.
      - The noise figure on the schematic and on the extracted core, in the README,
        and the casc note in the design notes.
    * - S9

@@ -79,7 +79,8 @@ At ff with 85 C and 1.14 V the rfin amplitude is 4.68 mV (own row
 loopback_rfin_fast_hot). The stretch rows for S22 (-10 dB) and S21 ripple (1 dB) are
 missed at every corner, and stay printed. The noise figure at 4 GHz and tt rose from
 1.72 dB on the schematic (A) to 1.79 dB extracted (B); the casc node, which the
-review found to set much of M2's noise, extracts 70.7 fF.
+review found to set much of M2's noise, extracts 70.7 fF (`signoff extract
+signoff/tauna_core.toml tauna_core`, commit b33034b).
 
 K = -0.252 dB was derived from the tt loopback run on the extracted core
 (`make calibrate`, commit 7b4f3a7), so the tt loopback error is zero by
@@ -129,7 +130,7 @@ and tin must be at 0 V DC in loopback.
 
 tauna_core holds every kit device of the IP: the cascode pair with the mirror and
 monitor in M1's row, the coupling and decoupling capacitors, the detector with its
-taps, the coupler and the pull-downs. It measures 225 by 245 um (55,125 um2) and is
+taps, the coupler and the pull-downs. It measures 225 by 245 um (55,125 um2, run C) and is
 drawn by `scripts/draw_core.py` from the kit's PCells (`make layout`), with
 `doc/layout.png` made from it by `scripts/plot_layout.py`. Lg, Lb and Lload stay
 lumped models outside it, in circuits/tauna.spice. The decoder is placed by the
