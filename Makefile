@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise stability compression power function function_open monitor isolation loading loopback
+BENCHES := sparam noise stability compression power function function_open monitor isolation loading injection loopback
 
 .DEFAULT_GOAL := all
 
@@ -47,8 +47,18 @@ test:
 layout-rules: layout
 	$(PYTHON) -m tauna.layout_rules build/layout/tauna_core.gds
 
+# The configurations run side by side, so the drawn core's DRC and LVS fill cores that the
+# whole IP's last simulations leave idle; each log is printed whole as its run ends.
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build; declare -A logs; status=0; \
+	for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  signoff run $$config > $$log 2>&1 & logs[$$!]=$$log; \
+	done; \
+	while [ $${#logs[@]} -gt 0 ]; do \
+	  wait -n -p ended; rc=$$?; [ $$rc -eq 0 ] || status=1; \
+	  cat $${logs[$$ended]}; echo; unset "logs[$$ended]"; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: deps netlists layout test layout-rules signoff

@@ -1,7 +1,7 @@
 TAUNA loopback: off-state S21 from .ac, then the three detector readings in one transient
 .include board.spice
 
-.param ton=25n tsw=187n
+.param ton=15n tsw=142n
 
 vsup vsup 0 {vdd}
 xboard rfin rfout tin tm0 tm1 vdet imon vsup board
@@ -33,36 +33,36 @@ let s21_ac_db = db(2 * v(rfout))
 print s21_ac_db
 
 * READINGS
-* Windows of 40 tone periods. Vr starts 150 ns after the tone and Vt 225 ns after
-* the switch, where the slowest corner has settled to 1% of Vr - V0.
+* Windows of 40 tone periods. Vr starts 115 ns after the tone and Vt 165 ns after
+* the switch; the slowest corners settled to 1% of Vr - V0 in 101 and 143 ns.
 alter voff_tm1 dc = 0
-tran 10p 425n 0 10p
-meas tran v0 avg v(vdet) from=2n to=22n
-meas tran vr avg v(vdet) from=175n to=185n
-meas tran vt avg v(vdet) from=412n to=422n
+tran 10p 320n 0 10p
+meas tran v0 avg v(vdet) from=2n to=12n
+meas tran vr avg v(vdet) from=130n to=140n
+meas tran vt avg v(vdet) from=307n to=317n
 meas tran v0_start find v(vdet) at=2n
-meas tran v0_end find v(vdet) at=22n
-meas tran vr_start find v(vdet) at=175n
-meas tran vr_end find v(vdet) at=185n
-meas tran vt_start find v(vdet) at=412n
-meas tran vt_end find v(vdet) at=422n
+meas tran v0_end find v(vdet) at=12n
+meas tran vr_start find v(vdet) at=130n
+meas tran vr_end find v(vdet) at=140n
+meas tran vt_start find v(vdet) at=307n
+meas tran vt_end find v(vdet) at=317n
 let v0_drift_uv = (v0_end - v0_start) * 1e6
 let vr_drift_uv = (vr_end - vr_start) * 1e6
 let vt_drift_uv = (vt_end - vt_start) * 1e6
 let reading_ref_mv = abs(vr - v0) * 1e3
 let reading_thru_mv = abs(vt - v0) * 1e3
 print v0_drift_uv vr_drift_uv vt_drift_uv reading_ref_mv reading_thru_mv
-meas tran rfin_rms rms v(rfin) from=175n to=185n
-meas tran rfout_rms rms v(rfout) from=412n to=422n
+meas tran rfin_rms rms v(rfin) from=130n to=140n
+meas tran rfout_rms rms v(rfout) from=307n to=317n
 let rfin_amp_mv = rfin_rms * sqrt(2) * 1e3
 let rfout_amp_mv = rfout_rms * sqrt(2) * 1e3
 print rfin_amp_mv rfout_amp_mv
 * Drop across the detector's rppd load, its current times the load. Inner nets go by their
 * names in the extracted core, so the bench needs the drawn core.
-meas tran det_top_v0 avg v(xboard.xdut.xcore.xdet_load_top) from=2n to=22n
-meas tran det_drain_v0 avg v(xboard.xdut.xcore.xdet_drain) from=2n to=22n
-meas tran det_top_vt avg v(xboard.xdut.xcore.xdet_load_top) from=412n to=422n
-meas tran det_drain_vt avg v(xboard.xdut.xcore.xdet_drain) from=412n to=422n
+meas tran det_top_v0 avg v(xboard.xdut.xcore.xdet_load_top) from=2n to=12n
+meas tran det_drain_v0 avg v(xboard.xdut.xcore.xdet_drain) from=2n to=12n
+meas tran det_top_vt avg v(xboard.xdut.xcore.xdet_load_top) from=307n to=317n
+meas tran det_drain_vt avg v(xboard.xdut.xcore.xdet_drain) from=307n to=317n
 let det_load_v0 = det_top_v0 - det_drain_v0
 let det_load_vt = det_top_vt - det_drain_vt
 * Current through the load at its drawn 196 kohm, which leaves out the resistor corner

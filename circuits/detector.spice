@@ -40,8 +40,10 @@ xmcas drain bias mid vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u
 xmdet mid det_in vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 4.7 uA, gm/Id 21 to 31
 
 * AVERAGE
-xravg drain average vss rppd w=0.5u l=96u ; 49 kohm, ripple pole
-xcavg average vss cap_cmim w=5.4u l=5.4u ; 45 fF, tau 21 to 29 ns with parasitics
+xravg drain average vss rppd w=0.5u l=96u ; 49 kohm, ripple pole with the follower's gate
+* The drain node's own 80 fF against the 196 kohm load already filters the 8 GHz ripple, so the
+* average cap is kept small: tau 16 to 22 ns extracted against 23 to 31 ns at 5.4 um.
+xcavg average vss cap_cmim w=2u l=2u ; 6 fF
 
 * FOLLOWER
 xmfol vss average vdet vdet sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; 1.6 to 2.7 mS, body on source

@@ -91,7 +91,8 @@ The first loopback transient ran 495 ns with a 4 ps step, 123,766 time points at
 about 1.4 ms of CPU a point, so one run took near 3 minutes. The detector block then
 showed that the slowest corner needs 141 ns after the tone turns on (ss_cold) and
 186 ns after the switch (ss_hot) to settle to 1% of Vr - V0. The windows now start
-150 ns after the tone and 225 ns after the switch, and the run stops at 425 ns.
+150 ns after the tone and 225 ns after the switch, and the run stops at 425 ns. (since
+shortened, see the detector's average and the CI time below).
 
 Halving the step and reltol then moved Vt - V0 by 2.5% under Gear integration
 (18.19 mV at 8 ps and reltol 1e-4, 18.64 mV at 4 ps and 5e-5). Gear damps the
@@ -404,3 +405,67 @@ its context lines broke when the wire-load estimates left bias.spice. The patch 
 removes the bypass from the schematic and from the drawing, the fault rebuilds the
 GDS first, and LVS of the patched copy still matches, so the s11 row catches it
 (faults check of ``signoff run signoff/tauna.toml`` in CI on commit b33034b).
+
+The detector's average and the CI time
+--------------------------------------
+
+A whole ``signoff run signoff/tauna.toml`` on commit 8f4c14c, in a clean clone, took
+2602 s for its spec check (two more ngspice runs of ours shared the machine for part
+of it). With eight runs at once a tt loopback took 523 to 718 s against about 290 s
+alone, and the 25 loopback transients made most of the run. The rfin amplitude row
+at ff_cold, 85 C and 1.14 V, a whole loopback run of its own, started 36 minutes in
+and ran last.
+
+Two ways to a cheaper time point were tried on that deck and dropped. reltol 1e-3
+moved Vr - V0 from 1.163 to 1.384 mV (19%) and saved no CPU, since the convergence
+tolerance on vdet is then near the reading itself. Saving only the probed vectors
+left the CPU time as it was. A time point takes 2.9 Newton iterations, 82% of the
+time in loading the 308 transistors.
+
+The settling sets the run's length. An AC current into the detector's drain showed
+its pole (``ac`` on the extracted tt and corner decks, ngspice alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Average cap
+     - tt (MHz)
+     - ss_hot (MHz)
+     - ss_cold (MHz)
+     - ff_cold (MHz)
+   * - 5.4 um, 45 fF (before)
+     - 5.92
+     - 5.12
+     - 5.03
+     - 6.83
+   * - 2 um, 6 fF (chosen)
+     - n/a
+     - 7.42
+     - 7.39
+     - 9.49
+   * - none
+     - n/a
+     - 7.99
+     - 7.99
+     - 10.13
+
+The rest is the 196 kohm load against the drain node's own capacitance, which
+already filters the 8 GHz ripple, so the cap went down to 2 um. Its TopMetal1
+alone is narrower than TM1.a at that size, and the drawing now covers it with the
+contact strip. With the 2 um cap the 425 ns deck settled to 1% of Vr - V0 in
+99.7 ns after the tone and 143.0 ns after the switch at ss_hot, 100.8 and 134.6 ns
+at ss_cold. The windows now start 115 ns after the tone and 165 ns after the switch,
+V0 is read from 2 to 12 ns, and the run stops at 320 ns: 32,512 time points at tt.
+The step and reltol are those of the halving record above, which was not repeated.
+K was re-derived at tt (tauna/calibration.toml). The loopback error read 0.250 dB
+at ss_hot, -0.056 dB at ss_cold and -0.108 dB at ff_cold (``signoff sim
+signoff/tauna.toml loopback --corner CORNER``, the tree of the calibration commit),
+with window drifts of 3.3 uV at most.
+
+The rfin amplitude needs no settled detector, so its rows now come from a short
+bench, injection: the reference setting from the operating point, the tone from
+2 ns, and two 5 ns windows at 17 and 27 ns, whose difference is an own row. At tt it
+read 4.9945 mV against 4.9946 mV from the loopback bench, and 4.683 mV at the fast,
+hot and low-supply condition. The two configurations now run side by side in
+``make signoff``, so the drawn core's DRC and LVS use cores that the last loopback
+runs leave idle.

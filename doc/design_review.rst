@@ -71,8 +71,9 @@ First review
        numerical error.
      - Cc of 1 pF, S_inj of at most 25 ohm, the series switch first in each tap,
        tap transfer of at least 0.65 and readings of at least 0.5 mV.
-     - The loopback bench prints rfin_amp_mv, reading_ref_mv and reading_thru_mv
-       (own rows). The sparam bench prints cin_test_ff and cout_test_ff. The step
+     - The injection bench prints rfin_amp_mv (own rows loopback_rfin and
+       loopback_rfin_fast_hot), and the loopback bench prints reading_ref_mv and
+       reading_thru_mv (own rows). The sparam bench prints cin_test_ff and cout_test_ff. The step
        and tolerance halving is recorded in the design notes.
    * - R7
      - serious

@@ -679,7 +679,8 @@ def detector(d, devices, xc, yd):
     cavg_top, cavg_bottom = cap(d, dev("xcavg"), xc + 19.5, yd + 70)
     stack = (xc + 19.6, yd + 77.0, xc + 21.3, yd + 78.7)
     d.via("M4", "TM1", *stack)
-    d.rect("TM1", stack[0], cavg_top[3] - 1, stack[2], stack[3])
+    # The strip covers the cap's whole top-plate TopMetal1, which alone is under TM1.a at 2 um.
+    d.rect("TM1", stack[0], cavg_top[1] + 0.41, stack[2], stack[3])
     a, g = d.head(avg_high, "M4", 1), center(mfol.gate_pad)
     d.wire("M4", 0.5, [a, (center(stack)[0], a[1]), center(stack)])
     d.wire("M4", 0.5, [a, (a[0], yd + 85), (g[0], yd + 85), g])
