@@ -1,21 +1,30 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise stability compression power function function_open monitor isolation loading injection loopback
+BENCHES := sparam noise stability model power function function_open monitor isolation loading injection loopback
 
 .DEFAULT_GOAL := all
 
 include mk/decoder.mk
 include mk/layout.mk
 
-.PHONY: all deps netlists gmid typical calibrate crossings check test layout-rules signoff clean
+.PHONY: all deps netlists gmid typical calibrate crossings check test layout-rules signoff datasheet logic flow iip3 clean
 
 all: deps netlists layout gmid typical
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest gdstk klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest gdstk klayout matplotlib
 
-netlists: build/mode_decoder.spice
+netlists: build/mode_decoder.spice build/tauna.osdi
+
+build/tauna.osdi: models/tauna.va
+	mkdir -p build
+	openvaf $< -o $@
+
+# Two-tone IIP3 of the model fitted at tt on the extracted core, outside CI
+iip3: netlists layout
+	signoff sim signoff/tauna.toml model --corner tt --samples 0 --out build/iip3/fit
+	$(PYTHON) scripts/iip3.py --card build/iip3/fit/spec/model/tt/tauna_fit.model --out build/iip3
 
 gmid: build/gmid/sg13_lv_nmos_tt.csv
 
@@ -39,6 +48,19 @@ calibrate: netlists layout
 	signoff sim signoff/tauna.toml loopback --corner tt --samples 0 --out build/calibrate
 	$(PYTHON) scripts/derive_k.py --run "signoff sim signoff/tauna.toml loopback --corner tt --samples 0 ($$(git rev-parse --short HEAD))" \
 	  build/calibrate/spec/loopback/tt/run.log
+
+# Datasheet table and curves from the last whole run of signoff/tauna.toml; RUN names it
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet RUN='the run that made build/signoff/tauna'"; exit 1; }
+	$(PYTHON) scripts/datasheet.py --spec build/signoff/tauna/spec --run "$(RUN)"
+
+# The decoder's self-checking testbench on the RTL and on the Yosys netlist
+logic: netlists
+	$(PYTHON) -m tauna.logic_bench
+
+# The decoder placed and routed by the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) -m tauna.flow_bench
 
 test:
 	$(PYTHON) -m pytest -q tests

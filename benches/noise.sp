@@ -43,6 +43,7 @@ let nf_max_db = vecmax(nf_db)
 let nf_4ghz_db = nf_db[18]
 let nf_4ghz_at = frequency[18]
 print nf_max_db nf_4ghz_db nf_4ghz_at
+wrdata noise_band.txt nf_db
 
 noise v(a_out) va lin 1 4g 4g
 setplot noise3

@@ -60,4 +60,49 @@ crossing as at every locked corner. The table below holds every row of the
 schematic run before the Cc change. Figures are schematic, with wire-load
 estimates, since the crossings were run before the core was drawn.
 
+Loopback on the extracted core
+------------------------------
+
+After the detector's average cap went down to 2 um and the loopback windows moved
+earlier (design notes, the detector's average and the CI time), the loopback and
+injection benches were run again at the four crossings on the extracted core
+(``signoff sim signoff/crossings/tauna_crossings.toml loopback --corner CORNER``,
+then ``injection``, on the tree of commit d03fbb6, with K = -0.2444 dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loopback error (dB)
+     - \|Vr - V0\| (mV)
+     - \|Vt - V0\| (mV)
+     - Largest window drift (uV)
+     - rfin amplitude (mV)
+   * - x_ss_cold_hv
+     - -0.235
+     - 2.260
+     - 28.23
+     - 4.2
+     - 5.249
+   * - x_ff_hot_lv
+     - 0.224
+     - 0.538
+     - 6.03
+     - 0.2
+     - 4.683
+   * - x_ss_hot_bcs
+     - 0.262
+     - 0.583
+     - 6.34
+     - 0.3
+     - 4.647
+   * - x_ff_cold_wcs
+     - -0.126
+     - 2.238
+     - 28.68
+     - 3.6
+     - 5.202
+
+Every loopback row held. The table below is the earlier schematic run.
+
 .. include:: crossings_table.rst

@@ -469,3 +469,117 @@ read 4.9945 mV against 4.9946 mV from the loopback bench, and 4.683 mV at the fa
 hot and low-supply condition. The two configurations now run side by side in
 ``make signoff``, so the drawn core's DRC and LVS use cores that the last loopback
 runs leave idle.
+
+Decoder drivers on the decap lines
+----------------------------------
+
+thru_on and ref_on each carry a 2 pF decap on their gate line, 2.2 pF with the
+switch gates, against the 1.2 pF Liberty limit of sg13g2_buf_4 at every corner. The
+flow's repair upsized both drivers to sg13g2_buf_8 (``python3 -m tauna.flow_bench``,
+6_final.v), and the simulation netlist from scripts/synth_decoder.ys kept buf_4. The
+synthesis now puts a buf_8 on those two outputs too, so the benches simulate the
+drivers that are routed.
+
+Icarus on this machine
+----------------------
+
+/usr/bin holds an older Icarus whose vvp can't run the newer iverilog's output, so the
+logic bench takes the vvp beside the iverilog that PATH gives. Icarus 13 takes no
+array parameters and reads a string localparam as bits, and our first code walk
+silently applied only the codes 00 and 01. The walk is now an array variable, and the
+testbench withholds its end marker unless every one of the 16 steps between codes
+was applied.
+
+Decoder flow
+------------
+
+The stock flow routes the decoder in 80 to 88 s of wall time with one thread, of
+which the steps take 33 to 35 s (clock tree synthesis alone 11 to 12 s, with no
+clock). Both corners are timed with the one set of extraction rules that the
+platform has, so the slow and fast runs read the same SPEF. The kit's KLayout deck
+run on the routed decoder alone reports 15 density and fill errors (13 with the
+flow's fill), which route_violations does not count, since fill is done on the
+whole chip. The virtual clock of 10 ns and the 2 ns input and 1 ns output budgets in
+flow/mode_decoder/constraint.sdc are our own, for a tester that changes tm0 and tm1
+at most once a vector.
+
+Headroom fault
+--------------
+
+The second circuit fault was to be a slip that keeps the stage biased but uses up its
+output headroom, so that the refitted model's ip1db_dbm falls below -22 dBm. We
+retyped Rload (xrload, 8.7 ohm) at several values and ran the power and model benches
+at tt on the schematic (``signoff sim`` with ``--schematic``, a scratch configuration
+with the model bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - xrload
+     - Times nominal
+     - M1 current (mA)
+     - Drain (V)
+     - Gain (dB)
+     - ip1db (dBm)
+   * - w=23u l=0.5u (design)
+     - 1
+     - 12.14
+     - 1.008
+     - 10.78
+     - -6.40
+   * - l=1.5u
+     - 3
+     - 12.08
+     - 0.872
+     - 10.08
+     - -7.50
+   * - w=5u
+     - 4.6
+     - 11.93
+     - 0.638
+     - 8.70
+     - -9.34
+   * - l=2.5u
+     - 5
+     - 12.01
+     - 0.738
+     - 9.44
+     - -8.95
+   * - w=4.5u
+     - 5.1
+     - 11.87
+     - 0.588
+     - 8.13
+     - -8.57
+   * - w=4u
+     - 5.75
+     - 11.76
+     - 0.529
+     - 7.21
+     - -6.60
+   * - l=3u
+     - 6
+     - 11.96
+     - 0.672
+     - 9.00
+     - -9.41
+   * - l=3.5u
+     - 7
+     - 11.90
+     - 0.608
+     - 8.37
+     - -8.98
+   * - w=3u
+     - 7.7
+     - 11.17
+     - 0.377
+     - 4.74
+     - -2.88
+
+On the extracted core at tt, l=3u gave -9.25 dBm from the model and -9.25 dBm from the
+transistors, with S21 at 4 GHz of 8.58 dB and 11.96 mA in M1. The drain's DC drop
+first puts M2 at the edge of triode, where it still passes M1's current, and the
+stage loses gain about as fast as it loses output swing. By the time M1 itself runs
+out of drain voltage the gain has collapsed, so the input 1 dB point moves by 3 dB at
+most and then rises again. No such slip comes within 12 dB of the limit, and the
+fault stays on the pending list with these figures.

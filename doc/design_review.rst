@@ -63,8 +63,9 @@ First review
        undefined.
      - Pull-downs are kit devices in tauna_core (circuits/pulldown.spice).
      - The function_open bench leaves tm0 and tm1 open (own row
-       function_open_pins at tt and ff_cold). The reset test on the RTL and the
-       netlist comes with the logic testbench, which is pending.
+       function_open_pins at tt and ff_cold). The logic bench releases tm0 and
+       tm1 onto pulled-down nets and counts every unknown output on the RTL and
+       on the gate netlist (locked row logic_reset).
    * - R6
      - serious
      - Cc of 0.5 pF and a cmim-first tap gave readings under 1 mV with no term for

@@ -1,0 +1,207 @@
+TAUNA datasheet
+===============
+
+TAUNA is a 3.1 to 4.9 GHz wideband low-noise amplifier IP for the receiver of a
+multiband OFDM ultra-wideband radio on IHP SG13G2. It runs from 1.14 to 1.26 V on
+sg13_lv MOS over -40 to 85 C, between a 50 ohm source and a 50 ohm load, and draws
+about 15 mW. A loopback circuit on the same die lets a production tester measure the
+gain with one CW tone and a DC voltmeter.
+
+Block diagram
+-------------
+
+::
+
+   tin --- S_inj --- Cc 2.06 pF ---+
+                                   |
+   rfin ---------------------------+--- C1 --- tee --- Lg --- gate   M1 --- src --- bond wire --- ground
+     |                                          |                    |
+     |                                          Lb                   M2 (gate on vdd)
+     |                          iref --- M3 --- vb                   |
+     |                                                             drain --- Lload || Rshunt --- Rload --- vdd
+   reference tap                                                     |
+     |                                                               C2
+     |                                                               |
+     +--------------> det_in <----------------------- through tap --- rfout
+                         |
+        square-law MOS, rppd load, RC average --- follower --- vdet
+
+   tm0, tm1 --- decoder (SG13G2 standard cells) --- tap, coupler, detector and monitor switches
+
+The amplifier is one cascode common-source stage. Its input match is a fourth-order
+Tee bandpass: the source bond wire degenerates M1 and resonates with C1, and Lg and
+Lb resonate the gate reactance. The bias enters at the AC-ground end of Lb, so no
+resistor touches the gate. The load is Lload with a 300 ohm shunt and Rload, and C2
+completes the output match. Lg (3.5 nH), Lb (3.8 nH) and Lload (2.9 nH) are external
+to the drawn core and are modelled with a Q of 10.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rfin
+     - in
+     - RF input, 50 ohm, AC-coupled to the amplifier by C1, 4.7 kohm DC return on chip
+   * - rfout
+     - out
+     - RF output, 50 ohm, AC-coupled by C2, 4.7 kohm DC return on chip
+   * - src
+     - inout
+     - source of M1, to ground through the package bond wire
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal, 1.14 to 1.26 V
+   * - iref
+     - in
+     - 240 uA reference current into the mirror diode
+   * - tm0, tm1
+     - in
+     - static test-state pins, CMOS levels, pulled down on chip
+   * - tin
+     - in
+     - tester tone, one CW tone through 50 ohm, 0 V DC
+   * - vdet
+     - out
+     - buffered detector output for a 10 Mohm, 10 pF voltmeter
+   * - imon
+     - out
+     - bias monitor current sink, I(M1)/100
+
+A biased neighbouring stage on rfin or rfout needs an external DC block.
+
+Test states
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - tm1 tm0
+     - State
+     - Active
+   * - 0 0
+     - off (operating)
+     - amplifier only. Every RF figure below is taken here.
+   * - 0 1
+     - loopback, through
+     - coupler, through tap, detector and follower
+   * - 1 0
+     - loopback, reference
+     - coupler, reference tap, detector and follower
+   * - 1 1
+     - bias monitor
+     - imon sinks I(M1)/100
+
+Open test pins read 0, so an unconnected part operates.
+
+Reading the loopback gain
+-------------------------
+
+The tester drives tin with a -30 dBm tone at 4 GHz from 50 ohm, terminates rfin and
+rfout in 50 ohm, and reads vdet three times:
+
+- V0 in the reference setting with the tone off,
+- Vr in the reference setting with the tone on,
+- Vt in the through setting with the tone on.
+
+The gain is G = 10 log10((Vt - V0) / (Vr - V0)) + K with K = -0.2444 dB
+(tauna/calibration.toml, derived at tt on the extracted core). The detector's law and
+the coupling cancel in the ratio. Each reading must be taken after vdet settles, at
+least 115 ns after the tone starts and 165 ns after the switch to the through
+setting on chip. A tester's own settling is far longer. The readings are about
+0.5 to 2.3 mV (Vr - V0) and 6 to 29 mV (Vt - V0) over the corners.
+
+Electrical characteristics
+--------------------------
+
+Each figure is the worst over the four sign-off corners (tt 1.2 V 27 C; ss 1.14 V
+85 C and -40 C with worst-case passives; ff 1.26 V -40 C with best-case passives)
+unless the row names one. "extracted" means the drawn core as Magic extracts it,
+finger by finger with its wiring capacitance, with the decoder's standard cells and
+the lumped inductors in SPICE. "model" means the Verilog-A model fitted at the same
+corner.
+
+.. include:: datasheet_table.rst
+
+Curves
+------
+
+S21 and S11 from 1 to 9 GHz at the four corners (the band is shaded):
+
+.. image:: plots/sparameters.png
+
+Noise figure across the band:
+
+.. image:: plots/noise.png
+
+Gain against input power at 4 GHz and tt, the model beside the transistor sweep:
+
+.. image:: plots/compression.png
+
+Loopback error over the 20 fixed-seed mismatch samples at tt:
+
+.. image:: plots/loopback_mismatch.png
+
+The curves and the table come from the run named at the head of the table, made by
+``scripts/datasheet.py`` (``make datasheet``).
+
+Model
+-----
+
+models/tauna.va is a two-port Verilog-A model for system simulation, compiled by
+OpenVAF (``make build/tauna.osdi``). It holds the input match as a series C, a shunt
+L and a series RLC gate branch, the gain at 4 GHz with two band-pass sections for the
+response near the band, a tanh compression at the output, and one input-referred
+noise voltage. The output is a 50 ohm source, so S22 is not modelled. The model
+bench fits it at each corner from the extracted core's power sweep, S-parameters and
+noise, and the gain comes from the small-signal end of the power sweep, not from the
+S21 that the model is then compared with. The fit at tt (``make iip3``, first step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - gain_db
+     - 10.553
+     - S21 at 4 GHz
+   * - v_sat
+     - 0.711 V
+     - tanh limit of the output amplitude into 50 ohm
+   * - c_series, l_shunt
+     - 0.968 pF, 3.121 nH
+     - input network
+   * - l_gate, c_gate, r_gate
+     - 2.247 nH, 0.591 pF, 66.7 ohm
+     - gate branch
+   * - f_first, q_first
+     - 2.463 GHz, 1.81
+     - first band-pass section
+   * - f_second, q_second
+     - 5.475 GHz, 1.69
+     - second band-pass section
+   * - noise_voltage
+     - 0.309 nV/rtHz
+     - input-referred noise
+
+The fit's errors at tt are 0.010 rms on complex S11 from 2.5 to 5.5 GHz, 0.35 dB rms
+on the S21 shape from 2 to 7 GHz (worst at the edges) and 0.14 dB rms on the gain
+up to 3 dB of compression. With tones at 3.99 and 4.01 GHz and -35 to -20 dBm each,
+the model's input IP3 is 2.6 dBm (slopes 0.991 and 3.010, spread 0.23 dB over the
+four levels, ``make iip3`` at tt). This is a model figure. The tanh law fixes the
+ratio of IP3 to the 1 dB point, so it says nothing about the transistors' own
+third-order behaviour.
+
+Layout
+------
+
+The drawn core measures 225 by 245 um. The cascode pair sits in one row with the
+mirror and the monitor device at its ends, the detector beside its replica, and the
+two taps as mirror images.
+
+.. image:: layout.png

@@ -9,7 +9,7 @@ bias enters at the AC-ground end of Lb, so no resistor touches the gate. A loopb
 circuit lets a tester measure the gain with one CW tone and a DC voltmeter.
 
 ```
- tin --- S_inj --- x --- Cc 1 pF ---+
+ tin --- S_inj --- x --- Cc 2.06 pF -+
                                     |
  rfin ------------------------------+--- C1 --- tee --- Lg --- gate   M1 --- src --- Lbond --- ground
    |                                             |                    |
@@ -141,7 +141,8 @@ standard-cell flow, which is not built yet.
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Yosys with
-read_slang, Python 3.11 with pytest, gdstk and the klayout module, and `signoff`, the
+read_slang, OpenVAF, Icarus Verilog 13, the stock OpenROAD flow under `FLOW_HOME`,
+Python 3.11 with pytest, gdstk, the klayout module and matplotlib, and `signoff`, the
 sign-off command installed on the machine (`signoff help`). `signoff run` prints a verdict as its last line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list
 in `signoff/pending`, which `make check` prints.
@@ -158,6 +159,9 @@ in `signoff/pending`, which `make check` prints.
 | `make -j4 crossings` | every bench at the four crossing corners, outside CI (doc/crossings.rst) |
 | `make doc/layout.png` | the layout plot |
 | `make gmid` | the gm/ID table of sg13_lv_nmos in `build/gmid/` |
+| `make logic` | the decoder's self-checking testbench and reset test, RTL and gate netlist, in Icarus |
+| `make flow` | places and routes the decoder with the stock OpenROAD flow and times it at the slow and fast corners |
+| `make datasheet RUN=...` | the datasheet's table and curves from the last `signoff run signoff/tauna.toml` |
 
 `.ci/run` installs the packages it uses and calls `make check`.
 
@@ -168,9 +172,11 @@ in `signoff/pending`, which `make check` prints.
 | circuits/ | one block a file, hand-written SPICE |
 | models/ | the lumped inductor and bond-wire models |
 | rtl/ | the test-state decoder in SystemVerilog |
+| verif/ | the decoder's self-checking testbench |
+| flow/ | the decoder's configuration and constraints for the stock OpenROAD flow |
 | benches/ | plain ngspice decks, one per measured figure group |
-| tauna/ | product Python: the gm/ID reader, the loopback converter, the compression point and our own layout-rule measurement |
+| tauna/ | product Python: the gm/ID reader, the loopback converter, the compression point, the model fit, the logic and flow benches and our own layout-rule measurement |
 | scripts/ | the core's drawing and plot, the gm/ID sweep, the K derivation, the decoder netlist writer and the crossings table |
 | signoff/ | the sign-off configurations (the whole IP and the drawn core), the locked limits, the crossing corners and the pending list |
 | tests/ | pytest tests, the project's own cases and the planted faults |
-| doc/ | design review, design notes, crossings and the layout plot |
+| doc/ | the datasheet with its curves, design review, design notes, crossings and the layout plot |
