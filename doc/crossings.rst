@@ -50,8 +50,8 @@ S_inj has its highest resistance, with best-case capacitors, where Cc is 10% sma
 Cc grew from 1.0 to 1.13 pF (cmim 27.5 by 27.5 um), and the two loopback runs then
 read 4.60 mV at both corners (``signoff sim signoff/crossings/tauna_crossings.toml
 loopback --corner CORNER``). The case is kept as the own row
-loopback_rfin_fast_hot, which runs the loopback bench at ff_cold's transistors and
-passives at 85 C and 1.14 V, the same corner as x_ff_hot_lv. On the extracted core
+loopback_rfin_fast_hot, which now runs the short injection bench at ff_cold's
+transistors and passives at 85 C and 1.14 V, the same corner as x_ff_hot_lv. On the extracted core
 the amplitude fell short again, and Cc is now 2.06 pF (design notes, rfin amplitude
 on the extracted core).
 

@@ -112,8 +112,9 @@ The gain is G = 10 log10((Vt - V0) / (Vr - V0)) + K with K = -0.2444 dB
 (tauna/calibration.toml, derived at tt on the extracted core). The detector's law and
 the coupling cancel in the ratio. Each reading must be taken after vdet settles, at
 least 115 ns after the tone starts and 165 ns after the switch to the through
-setting on chip. A tester's own settling is far longer. The readings are about
-0.5 to 2.3 mV (Vr - V0) and 6 to 29 mV (Vt - V0) over the corners.
+setting on chip. A tester's own settling is far longer. Vr - V0 reads 0.73 to
+1.78 mV and Vt - V0 8.3 to 21.8 mV over the four corners, and down to 0.54 and 6.0 mV
+at fast transistors, 85 C and 1.14 V (doc/crossings.rst).
 
 Electrical characteristics
 --------------------------
@@ -123,7 +124,7 @@ Each figure is the worst over the four sign-off corners (tt 1.2 V 27 C; ss 1.14 
 unless the row names one. "extracted" means the drawn core as Magic extracts it,
 finger by finger with its wiring capacitance, with the decoder's standard cells and
 the lumped inductors in SPICE. "model" means the Verilog-A model fitted at the same
-corner.
+corner. A limit marked (own) is a row that we added to the specification's.
 
 .. include:: datasheet_table.rst
 
@@ -159,7 +160,8 @@ response near the band, a tanh compression at the output, and one input-referred
 noise voltage. The output is a 50 ohm source, so S22 is not modelled. The model
 bench fits it at each corner from the extracted core's power sweep, S-parameters and
 noise, and the gain comes from the small-signal end of the power sweep, not from the
-S21 that the model is then compared with. The fit at tt (``make iip3``, first step):
+S21 that the model is then compared with. The fit at tt (``make iip3`` on the tree of
+commit 93dc58f, its first step):
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +195,7 @@ The fit's errors at tt are 0.010 rms on complex S11 from 2.5 to 5.5 GHz, 0.35 dB
 on the S21 shape from 2 to 7 GHz (worst at the edges) and 0.14 dB rms on the gain
 up to 3 dB of compression. With tones at 3.99 and 4.01 GHz and -35 to -20 dBm each,
 the model's input IP3 is 2.6 dBm (slopes 0.991 and 3.010, spread 0.23 dB over the
-four levels, ``make iip3`` at tt). This is a model figure. The tanh law fixes the
+four levels, ``make iip3`` at tt on the tree of commit 93dc58f). This is a model figure. The tanh law fixes the
 ratio of IP3 to the 1 dB point, so it says nothing about the transistors' own
 third-order behaviour.
 

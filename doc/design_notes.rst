@@ -327,7 +327,7 @@ signoff/tauna.toml function --corner tt``, before and after). The loopback bench
 keeps its 10 ps step, which its numerical error needs, and its time limit is 30
 minutes, since a cold corner runs about 12 ms a time point against 7 ms at tt.
 The whole of ``.ci/run`` then took 2162 s on 8 cores (commit 6506057), over the
-30-minute aim, which stays on the pending list.
+30-minute aim (since met, see the detector's average and the CI time).
 
 rfin amplitude at the hot crossings
 -----------------------------------
@@ -469,6 +469,15 @@ read 4.9945 mV against 4.9946 mV from the loopback bench, and 4.683 mV at the fa
 hot and low-supply condition. The two configurations now run side by side in
 ``make signoff``, so the drawn core's DRC and LVS use cores that the last loopback
 runs leave idle.
+
+A ``.ci/run`` of commit 5ffa173 in a fresh clone passed in 2003 s while other heavy
+work shared the machine, so it proves nothing about time. On commit 93dc58f, with the
+model, logic and flow benches added and the separate compression bench folded into
+the model bench, ``.ci/run`` in a fresh clone with an empty HOME and nothing else
+running passed in 1615 s on 8 cores. A tt loopback took 380 to 430 s there with eight
+runs at once, for 32.5 thousand time points. A loopback run alone was not timed after
+the change. At three quarters of the points of the 290 s run above it would still
+take over the plan's 3 minutes.
 
 Decoder drivers on the decap lines
 ----------------------------------

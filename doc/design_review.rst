@@ -182,7 +182,10 @@ failing cases are those of that review.
        follows the transistors and its compression row need not fail.
      - The second circuit fault uses up the output headroom while the stage stays
        biased.
-     - Comes with the Verilog-A model, which is not built yet (signoff/pending).
+     - Not covered. The model bench refits the model at every corner, and Rload
+       retyped at 3 to 7.7 times its value moved ip1db_dbm to -9.4 dBm at best,
+       since the gain falls with the swing (design notes, headroom fault). The
+       fault stays in signoff/pending as fault_headroom.
    * - S4
      - serious
      - A 3.36 um monitor finger beside M1's 3 um fingers gives a mismatch sigma near
@@ -212,7 +215,8 @@ failing cases are those of that review.
      - serious
      - The input compression was known only from the model, which comes last.
      - A stepped transistor power sweep at 4 GHz runs at every corner.
-     - Own row p1db_transistors (compression bench).
+     - Own row p1db_transistors, from the model bench's transistor power sweep
+       (benches/compression.sp), which also feeds the model's fit.
    * - S8
      - minor
      - The cascode M2 adds more than half as much output noise as M1 at 4 GHz,

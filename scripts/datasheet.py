@@ -15,26 +15,28 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 ROWS = [
     ("s21", "S21, 3.1 to 4.9 GHz (dB)", "at least 8", "min", "extracted"),
     ("s11", "S11, 3.1 to 4.9 GHz (dB)", "at most -7", "max", "extracted"),
-    ("s22", "S22, 3.1 to 4.9 GHz (dB)", "at most -8", "max", "extracted"),
-    ("s21_ripple", "S21 ripple in band (dB)", "at most 2.5", "max", "extracted"),
+    ("s22", "S22, 3.1 to 4.9 GHz (dB)", "at most -8 (own)", "max", "extracted"),
+    ("s21_ripple", "S21 ripple in band (dB)", "at most 2.5 (own)", "max", "extracted"),
     ("nf", "noise figure, 3.1 to 4.9 GHz (dB)", "at most 4.5", "max", "extracted"),
     ("nf_4ghz", "noise figure at 4 GHz, tt (dB)", "at most 3.5 (stretch)", "max", "extracted"),
     ("stability_k", "K, 10 MHz to 20 GHz", "above 1", "min", "extracted"),
     ("stability_delta", "\\|delta\\|, 10 MHz to 20 GHz", "below 1", "max", "extracted"),
     ("p1db", "input 1 dB compression at 4 GHz (dBm)", "at least -22", "min", "model"),
-    ("p1db_transistors", "the same, transistor power sweep (dBm)", "at least -22", "min", "extracted"),
+    ("p1db_transistors", "the same, transistor power sweep (dBm)", "at least -22 (own)", "min", "extracted"),
     ("model_s21", "model S21 less transistor S21 at 4 GHz (dB)", "within 0.5", "range", "model"),
     ("power", "supply power, test state off, tt (mW)", "at most 20", "max", "extracted"),
-    ("cascode_current", "M1 current (mA)", "at most 14", "max", "extracted"),
+    ("cascode_current", "M1 current (mA)", "at most 14 (own)", "max", "extracted"),
+    ("cascode_current_mismatch", "the same over 20 mismatch samples (mA)", "at most 14 (own)", "max", "extracted"),
     ("function", "whole-circuit gain, -30 dBm at 4 GHz (dB)", "at least 8", "min", "extracted"),
     ("loopback", "loopback gain less S21 (dB)", "within 2", "range", "extracted"),
     ("loopback_mismatch", "the same over 20 mismatch samples (dB)", "within 2", "range", "extracted"),
     ("detector_sigma", "its standard deviation (dB)", "at most 0.4 (stretch)", "max", "extracted"),
-    ("loopback_rfin", "rfin amplitude, -30 dBm tester tone (mV)", "at least 4.5", "min", "extracted"),
-    ("tap_isolation_ref", "idle reference tap isolation at 4 GHz (dB)", "at least 45", "min", "extracted"),
-    ("tap_isolation", "idle through tap isolation at 4 GHz (dB)", "at least 45", "min", "extracted"),
-    ("loading_rfin", "capacitance on rfin, test state off (fF)", "at most 70", "max", "extracted"),
-    ("monitor_ratio", "monitor reading 100 I(imon)/I(M1) (%)", "90 to 110", "range", "extracted"),
+    ("loopback_rfin", "rfin amplitude, -30 dBm tester tone (mV)", "at least 4.5 (own)", "min", "extracted"),
+    ("tap_isolation_ref", "idle reference tap isolation at 4 GHz (dB)", "at least 45 (own)", "min", "extracted"),
+    ("tap_isolation", "idle through tap isolation at 4 GHz (dB)", "at least 45 (own)", "min", "extracted"),
+    ("loading_rfin", "capacitance on rfin, test state off (fF)", "at most 70 (own)", "max", "extracted"),
+    ("monitor_ratio", "monitor reading 100 I(imon)/I(M1) (%)", "90 to 110 (own)", "range", "extracted"),
+    ("monitor_ratio_mismatch", "the same over 20 mismatch samples (%)", "90 to 110 (own)", "range", "extracted"),
     ("monitor_spread", "its standard deviation under mismatch (%)", "stated", "max", "extracted"),
 ]
 
@@ -65,7 +67,7 @@ def worst(entries, end):
         where, value = max(entries, key=lambda entry: entry[1])
         return f"{value:.4g} ({where})"
     low, high = min(value for _, value in entries), max(value for _, value in entries)
-    return f"{low:.3g} to {high:.3g}"
+    return f"{low:.4g} to {high:.4g}"
 
 
 def table(values, run):

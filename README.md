@@ -26,8 +26,8 @@ circuit lets a tester measure the gain with one CW tone and a DC voltmeter.
 
 ## Results
 
-Every binding row of the specification that is built is met on the extracted core
-at every corner and over the mismatch samples. The limits are the specification's; a
+Every binding row of the specification is met on the extracted core at every corner
+and over the mismatch samples, and both configurations end in SIGNOFF PASS. The limits are the specification's; a
 limit marked (own) is a row of the project's configuration, and one marked (plan) is
 a budget that no row holds. Each figure is the worst over the band or sweep that its
 row names. The columns come from three runs:
@@ -35,11 +35,13 @@ row names. The columns come from three runs:
 - A: `signoff run signoff/tauna.toml` on commit 8d3d21d, schematic with wire-load
   estimates, before the core was drawn (M2 then 50 fingers of 3.36 um, Cc 1 pF, no
   loading row). Its figures are in build/signoff/tauna/spec/ of that run.
-- B: `.ci/run` (`make check`) in a fresh clone of commit 6506057 with an empty HOME,
-  `signoff run signoff/tauna.toml`. tauna_core is the netlist that Magic extracts
-  from the drawn core, finger by finger, with its wiring capacitance; the decoder's
-  standard cells and the lumped inductors stay SPICE, which is why signoff labels
-  these rows "on the schematic". It took 2162 s for the whole of `.ci/run`.
+- B: `.ci/run` (`make check`) in a fresh clone of commit 93dc58f with an empty HOME,
+  `signoff run signoff/tauna.toml`, which ended in SIGNOFF PASS. tauna_core is the
+  netlist that Magic extracts from the drawn core, finger by finger, with its wiring
+  capacitance; the decoder's standard cells and the lumped inductors stay SPICE, which
+  is why signoff labels these rows "on the schematic". The model rows come from
+  the Verilog-A model fitted at each corner. The whole of `.ci/run` took 1615 s on
+  8 cores.
 - C: `signoff run signoff/tauna_core.toml` in the same CI run: zero DRC errors, an
   LVS match and core_gain on the extracted core (SIGNOFF PASS).
 
@@ -47,48 +49,52 @@ row names. The columns come from three runs:
 |---|---|---|---|---|---|---|
 | S21, 3.1 to 4.9 GHz, lowest (dB) | at least 8 | 9.07 | 9.13 | 8.58 | 9.30 | 9.39 |
 | S11, 3.1 to 4.9 GHz, highest (dB) | at most -7 | -21.1 | -16.5 | -15.8 | -16.5 | -16.0 |
-| S22, 3.1 to 4.9 GHz, highest (dB) | at most -8 (own; stretch -10) | -8.86 | -9.32 | -8.53 | -8.29 | -9.70 |
-| S21 ripple in band (dB) | at most 2.5 (own; stretch 1) | 1.69 | 1.83 | 1.99 | 1.91 | 1.68 |
+| S22, 3.1 to 4.9 GHz, highest (dB) | at most -8 (own; stretch -10) | -8.86 | -9.32 | -8.53 | -8.29 | -9.71 |
+| S21 ripple in band (dB) | at most 2.5 (own; stretch 1) | 1.69 | 1.83 | 1.99 | 1.92 | 1.68 |
 | noise figure, 3.1 to 4.9 GHz, highest (dB) | at most 4.5 | 2.28 | 1.99 | 2.42 | 1.60 | 1.64 |
 | noise figure at 4 GHz (dB) | stretch: at most 3.5 at tt | 1.72 | 1.79 |  |  |  |
 | K, 10 MHz to 20 GHz, lowest | above 1 | 6.75 | 6.00 | 5.96 | 6.65 | 6.38 |
 | \|delta\|, 10 MHz to 20 GHz, highest | below 1 | 0.9621 | 0.9581 | 0.9621 | 0.9614 | 0.9534 |
 | supply power, test state off (mW) | at most 20 at tt | 14.85 | 14.85 |  |  |  |
 | M1 current (mA) | at most 14 (own) | 12.22 | 12.14 | 12.09 | 12.03 | 12.21 |
+| input 1 dB compression, model (dBm) | at least -22 |  | -6.4 | -6.8 | -7.2 | -6.6 |
 | input 1 dB compression, transistor sweep (dBm) | at least -22 (own) | -7.1 | -6.4 | -6.8 | -7.2 | -6.6 |
+| model S21 less transistor S21 at 4 GHz (dB) | within 0.5 |  | -0.0046 | -0.0058 | -0.0051 | -0.0039 |
 | whole-circuit gain, -30 dBm at 4 GHz (dB) | at least 8 | 10.38 | 10.53 | 10.03 | 10.72 | 10.74 |
 | the same with tm0 and tm1 open (dB) | at least 8 (own) | 10.81 | 10.53 |  |  | 10.74 |
-| loopback error after K (dB) | within 2 | -0.14 to 0.08 | 0.00 | 0.27 | -0.05 | -0.11 |
+| loopback error after K (dB) | within 2 | -0.14 to 0.08 | -0.01 | 0.25 | -0.06 | -0.12 |
 | rfin amplitude in loopback (mV) | at least 4.5 (own) | 4.69 | 4.99 | 4.72 | 5.03 | 5.11 |
-| \|Vr - V0\| (mV) | at least 0.5 (own) | 0.74 | 1.16 | 0.72 | 1.67 | 1.77 |
+| \|Vr - V0\| (mV) | at least 0.5 (own) | 0.74 | 1.17 | 0.73 | 1.67 | 1.77 |
 | \|Vt - V0\| (mV) | at least 0.5 (own) | 7.6 | 14.0 | 8.3 | 20.8 | 21.8 |
-| idle through tap isolation at 4 GHz (dB) | at least 45 (own) | 66.0 | 73.0 | 76.0 | 74.3 | 68.5 |
-| idle reference tap isolation at 4 GHz (dB) | at least 45 (own) | 53.4 | 60.7 | 65.0 | 62.9 | 55.2 |
-| reference tap transfer at 4 GHz | at least 0.65 (own) | 0.721 | 0.748 | 0.734 | 0.716 | 0.740 |
-| through tap transfer at 4 GHz | at least 0.65 (own) | 0.721 | 0.749 | 0.735 | 0.716 | 0.740 |
-| capacitance on rfin, off, C1 bootstrapped (fF) | at most 70 (own) |  | 65.1 | 65.9 | 65.4 | 64.3 |
+| idle through tap isolation at 4 GHz (dB) | at least 45 (own) | 66.0 | 66.4 | 69.3 | 67.7 | 62.1 |
+| idle reference tap isolation at 4 GHz (dB) | at least 45 (own) | 53.4 | 54.4 | 58.4 | 56.4 | 49.1 |
+| reference tap transfer at 4 GHz | at least 0.65 (own) | 0.721 | 0.748 | 0.734 | 0.716 | 0.739 |
+| through tap transfer at 4 GHz | at least 0.65 (own) | 0.721 | 0.748 | 0.735 | 0.716 | 0.740 |
+| capacitance on rfin, off, C1 bootstrapped (fF) | at most 70 (own) |  | 65.0 | 65.9 | 65.4 | 64.3 |
 | monitor reading 100 I(imon)/I(M1) (%) | 90 to 110 (own) | 99.0 to 99.6 | 100.2 | 100.2 | 100.3 | 100.3 |
-| drawn core alone, gain at 4 GHz (dB) | at least 8 | | 10.53 (C) | 10.03 (C) | 10.72 (C) | 10.73 (C) |
-| capacitance on rfout, off, C2 bootstrapped (fF) | (plan: 15 for the test circuitry alone) | | 17.0 | 17.0 | 17.0 | 16.9 |
-| S11 at 4 GHz | (plan: within 0.08 of tt) | | -0.036 - j0.107 | -0.061 - j0.090 | -0.027 - j0.100 | -0.029 - j0.128 |
+| drawn core alone, gain at 4 GHz (dB) | at least 8 |  | 10.53 (C) | 10.03 (C) | 10.72 (C) | 10.73 (C) |
+| capacitance on rfout, off, C2 bootstrapped (fF) | (plan: 15 for the test circuitry alone) |  | 17.0 | 17.0 | 17.0 | 16.9 |
+| S11 at 4 GHz | (plan: within 0.08 of tt) |  | -0.036 - j0.107 | -0.061 - j0.090 | -0.027 - j0.100 | -0.029 - j0.128 |
 
 Over the 20 fixed-seed mismatch samples at tt (run B, extracted) the loopback error
-spans -0.08 to 0.09 dB with a sigma of 0.044 dB (stretch row: at most 0.4 dB), the
+spans -0.08 to 0.08 dB with a sigma of 0.044 dB (stretch row: at most 0.4 dB), the
 monitor reads 90.6 to 103.4% with a sigma of 3.2%, and M1 carries 11.67 to 13.11 mA.
 At ff with 85 C and 1.14 V the rfin amplitude is 4.68 mV (own row
 loopback_rfin_fast_hot). The stretch rows for S22 (-10 dB) and S21 ripple (1 dB) are
 missed at every corner, and stay printed. The noise figure at 4 GHz and tt rose from
 1.72 dB on the schematic (A) to 1.79 dB extracted (B); the casc node, which the
 review found to set much of M2's noise, extracts 70.7 fF (`signoff extract
-signoff/tauna_core.toml tauna_core`, commit b33034b).
+signoff/tauna_core.toml tauna_core`, commit b33034b). The decoder's testbench reads no
+failure and no unknown output on the RTL and the gate netlist, and the routed decoder
+has 4.80 ns of setup slack, 0.34 ns of hold slack and no route violation (run B).
 
-K = -0.252 dB was derived from the tt loopback run on the extracted core
-(`make calibrate`, commit 7b4f3a7), so the tt loopback error is zero by
-construction. The rfin loading figure holds the DC return, the plates' parasitics
-and the wiring as well as the test circuitry, and rfout's does too, so neither
-resolves the plan's budget for the test circuitry alone. Input compression from the
-model, the model's agreement with the transistors, and the decoder's testbench and
-flow rows are not built yet and stand in `signoff/pending`, with the CI time.
+K = -0.2444 dB was derived from the tt loopback run on the extracted core
+(`make calibrate` on the tree of commit d03fbb6). The decap-line drivers became buf_8
+after that, and the tt loopback error reads -0.009 dB in run B. The rfin loading
+figure holds the DC return, the plates' parasitics and the wiring as well as the test
+circuitry, and rfout's does too, so neither resolves the plan's budget for the test
+circuitry alone. The headroom fault is not built (`signoff/pending`, design notes).
+The datasheet is in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Test states
 
@@ -133,8 +139,8 @@ monitor in M1's row, the coupling and decoupling capacitors, the detector with i
 taps, the coupler and the pull-downs. It measures 225 by 245 um (55,125 um2, run C) and is
 drawn by `scripts/draw_core.py` from the kit's PCells (`make layout`), with
 `doc/layout.png` made from it by `scripts/plot_layout.py`. Lg, Lb and Lload stay
-lumped models outside it, in circuits/tauna.spice. The decoder is placed by the
-standard-cell flow, which is not built yet.
+lumped models outside it, in circuits/tauna.spice. The decoder is placed and routed
+apart from the core by the stock OpenROAD flow (`make flow`, 140 by 140 um die).
 
 ![tauna_core](doc/layout.png)
 
