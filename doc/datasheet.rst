@@ -4,7 +4,7 @@ TAUNA datasheet
 TAUNA is a 3.1 to 4.9 GHz wideband low-noise amplifier IP for the receiver of a
 multiband OFDM ultra-wideband radio on IHP SG13G2. It runs from 1.14 to 1.26 V on
 sg13_lv MOS over -40 to 85 C, between a 50 ohm source and a 50 ohm load, and draws
-about 15 mW. A loopback circuit on the same die lets a production tester measure the
+14.85 mW at tt (extracted, in the run named at the head of the electrical table). A loopback circuit on the same die lets a production tester measure the
 gain with one CW tone and a DC voltmeter.
 
 Block diagram
@@ -112,9 +112,11 @@ The gain is G = 10 log10((Vt - V0) / (Vr - V0)) + K with K = -0.2444 dB
 (tauna/calibration.toml, derived at tt on the extracted core). The detector's law and
 the coupling cancel in the ratio. Each reading must be taken after vdet settles, at
 least 115 ns after the tone starts and 165 ns after the switch to the through
-setting on chip. A tester's own settling is far longer. Vr - V0 reads 0.73 to
-1.78 mV and Vt - V0 8.3 to 21.8 mV over the four corners, and down to 0.54 and 6.0 mV
-at fast transistors, 85 C and 1.14 V (doc/crossings.rst).
+setting on chip, which the slowest corners need with about 15% to spare (extracted,
+design notes). A tester's own settling is far longer. Vr - V0 reads 0.73 to 1.78 mV
+and Vt - V0 8.3 to 21.8 mV over the four corners (extracted, the run named at the
+head of the electrical table), and down to 0.54 and 6.0 mV at fast transistors,
+85 C and 1.14 V (extracted, doc/crossings.rst).
 
 Electrical characteristics
 --------------------------
@@ -131,19 +133,20 @@ corner. A limit marked (own) is a row that we added to the specification's.
 Curves
 ------
 
-S21 and S11 from 1 to 9 GHz at the four corners (the band is shaded):
+S21 and S11 from 1 to 9 GHz at the four corners, extracted (the band is shaded):
 
 .. image:: plots/sparameters.png
 
-Noise figure across the band:
+Noise figure across the band at the four corners, extracted:
 
 .. image:: plots/noise.png
 
-Gain against input power at 4 GHz and tt, the model beside the transistor sweep:
+Gain against input power at 4 GHz and tt, the model beside the extracted transistor
+sweep:
 
 .. image:: plots/compression.png
 
-Loopback error over the 20 fixed-seed mismatch samples at tt:
+Loopback error over the 20 fixed-seed mismatch samples at tt, extracted:
 
 .. image:: plots/loopback_mismatch.png
 
@@ -202,7 +205,8 @@ third-order behaviour.
 Layout
 ------
 
-The drawn core measures 225 by 245 um. The cascode pair sits in one row with the
+The drawn core measures 225 by 245 um (``signoff run signoff/tauna_core.toml`` in
+the same CI run, SIGNOFF PASS). The cascode pair sits in one row with the
 mirror and the monitor device at its ends, the detector beside its replica, and the
 two taps as mirror images.
 

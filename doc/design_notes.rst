@@ -411,12 +411,13 @@ The detector's average and the CI time
 
 A whole ``signoff run signoff/tauna.toml`` on commit 8f4c14c, in a clean clone, took
 2602 s for its spec check (two more ngspice runs of ours shared the machine for part
-of it). With eight runs at once a tt loopback took 523 to 718 s against about 290 s
+of it). With eight runs at once a tt loopback on the extracted core took 523 to 718 s against about 290 s
 alone, and the 25 loopback transients made most of the run. The rfin amplitude row
 at ff_cold, 85 C and 1.14 V, a whole loopback run of its own, started 36 minutes in
 and ran last.
 
-Two ways to a cheaper time point were tried on that deck and dropped. reltol 1e-3
+Two ways to a cheaper time point were tried on that run's extracted tt deck, with
+ngspice alone, and dropped. reltol 1e-3
 moved Vr - V0 from 1.163 to 1.384 mV (19%) and saved no CPU, since the convergence
 tolerance on vdet is then near the reading itself. Saving only the probed vectors
 left the CPU time as it was. A time point takes 2.9 Newton iterations, 82% of the
@@ -452,12 +453,14 @@ its pole (``ac`` on the extracted tt and corner decks, ngspice alone):
 The rest is the 196 kohm load against the drain node's own capacitance, which
 already filters the 8 GHz ripple, so the cap went down to 2 um. Its TopMetal1
 alone is narrower than TM1.a at that size, and the drawing now covers it with the
-contact strip. With the 2 um cap the 425 ns deck settled to 1% of Vr - V0 in
+contact strip. With the 2 um cap in the extracted netlist of that run, its 425 ns
+ss_hot and ss_cold decks (ngspice alone) settled to 1% of Vr - V0 in
 99.7 ns after the tone and 143.0 ns after the switch at ss_hot, 100.8 and 134.6 ns
 at ss_cold. The windows now start 115 ns after the tone and 165 ns after the switch,
 V0 is read from 2 to 12 ns, and the run stops at 320 ns: 32,512 time points at tt.
 The step and reltol are those of the halving record above, which was not repeated.
-K was re-derived at tt (tauna/calibration.toml). The loopback error read 0.250 dB
+K was re-derived at tt (tauna/calibration.toml). On the extracted core the loopback
+error read 0.250 dB
 at ss_hot, -0.056 dB at ss_cold and -0.108 dB at ff_cold (``signoff sim
 signoff/tauna.toml loopback --corner CORNER``, the tree of the calibration commit),
 with window drifts of 3.3 uV at most.
@@ -466,7 +469,8 @@ The rfin amplitude needs no settled detector, so its rows now come from a short
 bench, injection: the reference setting from the operating point, the tone from
 2 ns, and two 5 ns windows at 17 and 27 ns, whose difference is an own row. At tt it
 read 4.9945 mV against 4.9946 mV from the loopback bench, and 4.683 mV at the fast,
-hot and low-supply condition. The two configurations now run side by side in
+hot and low-supply condition (extracted, ``signoff sim signoff/tauna.toml injection``
+at tt and ff_cold on the tree of commit d03fbb6). The two configurations now run side by side in
 ``make signoff``, so the drawn core's DRC and LVS use cores that the last loopback
 runs leave idle.
 
@@ -487,7 +491,17 @@ switch gates, against the 1.2 pF Liberty limit of sg13g2_buf_4 at every corner. 
 flow's repair upsized both drivers to sg13g2_buf_8 (``python3 -m tauna.flow_bench``,
 6_final.v), and the simulation netlist from scripts/synth_decoder.ys kept buf_4. The
 synthesis now puts a buf_8 on those two outputs too, so the benches simulate the
-drivers that are routed.
+drivers that are routed. Our first chtype line selected the two wires one after the
+other and changed only ref_on's driver, because a Yosys selection operator acts on
+the last selection alone. The wires are now joined with %u first.
+
+The stronger driver costs isolation. The 2 pF decap holds the selected tap's gate line
+against the supply bounce through the driver's output resistance, and that
+resistance halved. At ff_cold, extracted, the idle reference tap's isolation fell
+from 55.2 to 49.1 dB and the idle through tap's from 68.5 to 62.1 dB (``signoff sim
+signoff/tauna.toml isolation --corner ff_cold`` on the tree of commit 5ffa173, then
+again with the synthesis script of commit 93dc58f), against the own rows' 45 dB. We
+kept the buf_8, since the simulated drivers must be those that are routed.
 
 Icarus on this machine
 ----------------------
@@ -502,13 +516,15 @@ was applied.
 Decoder flow
 ------------
 
-The stock flow routes the decoder in 80 to 88 s of wall time with one thread, of
-which the steps take 33 to 35 s (clock tree synthesis alone 11 to 12 s, with no
+The stock flow routes the decoder in 80 to 88 s of wall time with one thread
+(``python3 -m tauna.flow_bench`` and ``signoff sim signoff/tauna.toml flow``, before
+commit 93dc58f), of which the steps take 33 to 35 s (clock tree synthesis alone 11 to 12 s, with no
 clock). Both corners are timed with the one set of extraction rules that the
-platform has, so the slow and fast runs read the same SPEF. The kit's KLayout deck
-run on the routed decoder alone reports 15 density and fill errors (13 with the
-flow's fill), which route_violations does not count, since fill is done on the
-whole chip. The virtual clock of 10 ns and the 2 ns input and 1 ns output budgets in
+platform has, so the slow and fast runs read the same SPEF. The flow's own drc
+target, which runs the kit's KLayout deck on the routed decoder alone, was run once
+on a scratch flow run before commit 93dc58f and reported 15 density and fill errors
+(13 with the flow's fill). route_violations does not count them, since fill is done
+on the whole chip, and CI does not run that target. The virtual clock of 10 ns and the 2 ns input and 1 ns output budgets in
 flow/mode_decoder/constraint.sdc are our own, for a tester that changes tm0 and tm1
 at most once a vector.
 
@@ -585,8 +601,8 @@ with the model bench):
      - 4.74
      - -2.88
 
-On the extracted core at tt, l=3u gave -9.25 dBm from the model and -9.25 dBm from the
-transistors, with S21 at 4 GHz of 8.58 dB and 11.96 mA in M1. The drain's DC drop
+On the extracted core at tt (the model bench on a patched copy of the tree of commit
+93dc58f), l=3u gave -9.25 dBm from the model and -9.25 dBm from the transistors, with S21 at 4 GHz of 8.58 dB and 11.96 mA in M1. The drain's DC drop
 first puts M2 at the edge of triode, where it still passes M1's current, and the
 stage loses gain about as fast as it loses output swing. By the time M1 itself runs
 out of drain voltage the gain has collapsed, so the input 1 dB point moves by 3 dB at

@@ -1,10 +1,5 @@
-import argparse
 import math
 import re
-import sys
-from pathlib import Path
-
-from tauna.benchlog import run_log
 
 POINT = re.compile(r"^\s*sweep_point\b(.*)$")
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
@@ -57,32 +52,3 @@ def compression_point(points, drop_db=1.0):
 
     raise CompressionError(f"the sweep never compresses by {drop_db:g} dB "
                            f"({small_signal - gains[-1]:.3f} dB at {inputs[-1]:g} dBm)")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Input 1 dB compression point from a stepped power sweep.")
-    parser.add_argument("--log", type=Path, help="ngspice log (default: $SIGNOFF_DIR/run.log)")
-    arguments = parser.parse_args(argv)
-
-    try:
-        log = run_log(arguments.log)
-        if log is None:
-            raise CompressionError("no --log given and SIGNOFF_DIR is not set")
-        try:
-            text = Path(log).read_text(errors="replace")
-        except OSError as error:
-            raise CompressionError(f"{log}: cannot read log ({error.strerror})") from None
-        points = parse_log(text, source=str(log))
-        ip1db, op1db, gain = compression_point(points)
-    except CompressionError as error:
-        print(f"compression: error: {error}", file=sys.stderr)
-        return 1
-
-    print(f"gain_small_signal_db = {gain:.4f}")
-    print(f"ip1db_dbm = {ip1db:.4f}")
-    print(f"op1db_dbm = {op1db:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,30 +1,18 @@
-import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from amplifiers import SWEEP, rapp_points
 from tauna.compression import compression_point
 from tauna.model_fit import (FitError, fit_compression, fit_input, fit_model, fit_noise_voltage, fit_shape,
                              input_reflection, model_sweep, read_figure, read_sparameters, read_sweep,
                              section)
 
 CASES = Path(__file__).parent / "cases"
-SWEEP = [-30 + 2 * level for level in range(16)]
 FREQ = np.linspace(2e9, 7e9, 101)
 INPUT = (1.1e-12, 3.3e-9, 2.1e-9, 0.52e-12, 68.0)
 SHAPE = (3.3e9, 1.2, 5.1e9, 0.9)
-
-
-def rapp_points(gain_db, ip1db_dbm, steps, smoothness=2.0):
-    # Envelope law of an amplifier whose 1 dB point is placed at ip1db_dbm
-    knee = (10 ** (smoothness / 10) - 1) ** (1 / (2 * smoothness))
-    points = []
-    for pin in steps:
-        x = knee * 10 ** ((pin - ip1db_dbm) / 20)
-        drop = 10 * math.log10(1 + x ** (2 * smoothness)) / smoothness
-        points.append((pin, pin + gain_db - drop))
-    return points
 
 
 def amplifier_s21(gain_db):
