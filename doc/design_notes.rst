@@ -608,3 +608,88 @@ stage loses gain about as fast as it loses output swing. By the time M1 itself r
 out of drain voltage the gain has collapsed, so the input 1 dB point moves by 3 dB at
 most and then rises again. No such slip comes within 12 dB of the limit, and the
 fault stays on the pending list with these figures.
+
+Two more kinds of slip were tried, each on a patched copy of the tree of commit db4a774
+with ``signoff sim signoff/tauna.toml power model --corner tt --schematic``. Gain is
+the transistors' S21 at 4 GHz; the design reads 10.78 dB and -6.40 dBm in the same
+runs as the table above.
+
+M2 typed narrower (xm2 w, ng=100 kept). Its VGS rises and takes the drain voltage of
+M1, which is the headroom of the cascode's lower device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - xm2 w
+     - M1 current (mA)
+     - Drain (V)
+     - Gain (dB)
+     - ip1db (dBm)
+   * - 84u
+     - 11.20
+     - 1.023
+     - 9.53
+     - -7.27
+   * - 56u
+     - 10.34
+     - 1.036
+     - 8.06
+     - -8.34
+   * - 42u
+     - 9.45
+     - 1.050
+     - 6.26
+     - -7.45
+   * - 33.6u
+     - 8.60
+     - 1.064
+     - 4.37
+     - -5.49
+   * - 28u
+     - 7.90
+     - 1.075
+     - 2.69
+     - -4.02
+   * - 16.8u
+     - 6.66
+     - 1.094
+     - -1.01
+     - -1.41
+
+The current falls as soon as M1 leaves saturation, since the mirror fixes its VGS and
+not its current, so below half width the slip no longer keeps the stage biased. Its
+best point, 56u, reads -8.34 dBm.
+
+Rshunt typed longer (xrshunt l, 300 ohm nominal), which raises the load's real part
+and so the drain swing for a given current, with no DC change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - xrshunt l
+     - Gain (dB)
+     - ip1db (dBm)
+   * - 6u
+     - 11.97
+     - -7.35
+   * - 10u
+     - 12.26
+     - -7.61
+   * - 20u
+     - 12.49
+     - -7.83
+
+M1 carried 12.13 mA and the drain sat at 1.006 V in all three.
+
+Why none comes near: at the design point the output 1 dB point is -6.40 + 10.78 - 1 =
+3.4 dBm, 0.47 V peak or 9.3 mA peak into 50 ohm against 12.1 mA of bias, so the stage
+compresses where its signal current nears its bias current, not at a voltage knee. For
+ip1db_dbm to reach -22 dBm at about 10 dB of gain, the stage would have to compress
+at an output near -13 dBm, some 70 mV peak at rfout, a swing about six times smaller
+than now at every node, so the DC operating point would have to sit that close to a
+knee while keeping its gain. With Rload or M2 retyped, the small-signal gain has
+already fallen by as many dB as the compression point before the knee comes that
+close. With Rshunt retyped, the 50 ohm port sets most of the load's real part, so the
+gain rises by 1.7 dB at most and ip1db falls by about as much. The three kinds of slip, 17 values in all, reach -9.41 dBm
+at best (Rload l=3u), 12.6 dB short of the limit, and the fault stays on the pending
+list with these records.

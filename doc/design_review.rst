@@ -182,10 +182,13 @@ failing cases are those of that review.
        follows the transistors and its compression row need not fail.
      - The second circuit fault uses up the output headroom while the stage stays
        biased.
-     - Not covered. The model bench refits the model at every corner, and Rload
-       retyped at 3 to 7.7 times its value moved ip1db_dbm to -9.4 dBm at best,
-       since the gain falls with the swing (design notes, headroom fault). The
-       fault stays in signoff/pending as fault_headroom.
+     - Not covered. The model bench refits the model at every corner. Three kinds
+       of slip were run at tt: Rload retyped at 3 to 7.7 times its value, M2 typed
+       2 to 10 times narrower, and Rshunt 3 to 10 times longer. The best,
+       -9.41 dBm, is 12.6 dB short of the limit, since the stage compresses where
+       its signal current nears its bias and its gain falls with its swing (design
+       notes, headroom fault). The fault stays in signoff/pending as
+       fault_headroom.
    * - S4
      - serious
      - A 3.36 um monitor finger beside M1's 3 um fingers gives a mismatch sigma near
