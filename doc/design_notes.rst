@@ -483,6 +483,12 @@ runs at once, for 32.5 thousand time points. A loopback run alone was not timed 
 the change. At three quarters of the points of the 290 s run above it would still
 take over the plan's 3 minutes.
 
+The same circuits and benches vary from run to run: ``.ci/run`` took 1616 s on
+commit db4a774 and 1740 s on commit b951cb3 (docs only changed between them), each in
+a fresh clone with an empty HOME and no other run of ours beside it; the machine's
+load from other work was not recorded. The second run is 60 s inside the 30-minute
+aim, so a bench added later must pay for its time.
+
 Decoder drivers on the decap lines
 ----------------------------------
 
@@ -611,8 +617,8 @@ fault stays on the pending list with these figures.
 
 Two more kinds of slip were tried, each on a patched copy of the tree of commit db4a774
 with ``signoff sim signoff/tauna.toml power model --corner tt --schematic``. Gain is
-the transistors' S21 at 4 GHz; the design reads 10.78 dB and -6.40 dBm in the same
-runs as the table above.
+the transistors' S21 at 4 GHz and ip1db the refitted model's ip1db_dbm, both on the
+schematic; the design reads 10.78 dB and -6.40 dBm in the runs of the table above.
 
 M2 typed narrower (xm2 w, ng=100 kept). Its VGS rises and takes the drain voltage of
 M1, which is the headroom of the cascode's lower device:

@@ -185,10 +185,10 @@ failing cases are those of that review.
      - Not covered. The model bench refits the model at every corner. Three kinds
        of slip were run at tt: Rload retyped at 3 to 7.7 times its value, M2 typed
        2 to 10 times narrower, and Rshunt 3 to 10 times longer. The best,
-       -9.41 dBm, is 12.6 dB short of the limit, since the stage compresses where
-       its signal current nears its bias and its gain falls with its swing (design
-       notes, headroom fault). The fault stays in signoff/pending as
-       fault_headroom.
+       -9.41 dBm (model refitted at tt on the schematic), is 12.6 dB short of the
+       limit, since the stage compresses where its signal current nears its bias
+       and its gain falls with its swing (design notes, headroom fault). The fault
+       stays in signoff/pending as fault_headroom.
    * - S4
      - serious
      - A 3.36 um monitor finger beside M1's 3 um fingers gives a mismatch sigma near

@@ -93,7 +93,7 @@ K = -0.2444 dB was derived from the tt loopback run on the extracted core
 after that, and the tt loopback error reads -0.009 dB in run B. The rfin loading
 figure holds the DC return, the plates' parasitics and the wiring as well as the test
 circuitry, and rfout's does too, so neither resolves the plan's budget for the test
-circuitry alone. The headroom fault is not built: three kinds of slip, recorded in the design notes, reach -9.41 dBm at best against the -22 dBm limit (`signoff/pending`).
+circuitry alone. The headroom fault is not built: three kinds of slip, recorded in the design notes, reach -9.41 dBm at best against the -22 dBm limit (model refitted at tt on the schematic, in the trial runs that the design notes list; `signoff/pending`).
 The datasheet is in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Test states
