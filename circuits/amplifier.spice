@@ -11,6 +11,7 @@ xm1 casc gate src vss sg13_lv_nmos w=336u l=0.13u ng=100 as=64.85p ad=63.84p ps=
 * Half of M1 to keep drain capacitance low, gm/ID 6.5 at 70 uA/um. Its VGS leaves M1 0.30 V at ss_cold.
 * 100 fingers of 1.68 um, so each Metal1 strip carries 0.24 mA, under the kit's 0.36 mA.
 xm2 drain vdd casc vss sg13_lv_nmos w=168u l=0.13u ng=100 as=31.92p ad=32.4p ps=206u pd=210u $ casc on the 50 inner strips, over M1's drains
+xdummy_src src vss vss vss sg13_lv_nmos w=6.72u l=0.13u ng=2 $ gate off, one finger between each half of M1 and the mirror
 
 * SHUNT-PEAKED LOAD AND OUTPUT MATCH
 * Rload keeps the DC drop low for M2's headroom. Rshunt across Lload sets the real part at

@@ -16,4 +16,6 @@ xcbyp vb vss cap_cmim w=70u l=70u
 xm4 mon_drain vb vss vss sg13_lv_nmos w=3.36u l=0.13u ng=1 as=1.142p ad=1.142p ps=7.4u pd=7.4u
 * M2/100 cascode holds M4's drain where M1's sits, and opens the monitor when mon_on is low
 xm4c imon mon_on mon_drain vss sg13_lv_nmos w=1.68u l=0.13u ng=1 as=0.5712p ad=0.5712p ps=4.04u pd=4.04u
+xdummy_mid vss vss vss vss sg13_lv_nmos w=3.36u l=0.13u ng=1 $ gate off, between M3 and M4 in M1's diffusion
+xdummy_mon mon_drain vss vss vss sg13_lv_nmos w=3.36u l=0.13u ng=1 $ gate off, beside M4's drain
 .ends bias

@@ -207,7 +207,7 @@ Layout
 
 The drawn core measures 225 by 245 um (``signoff run signoff/tauna_core.toml`` in
 the same CI run, SIGNOFF PASS). The cascode pair sits in one row with the
-mirror and the monitor device at its ends, the detector beside its replica, and the
-two taps as mirror images.
+mirror and the monitor device between its two halves, the detector beside its replica,
+and the two taps as mirror images.
 
 .. image:: layout.png

@@ -272,6 +272,46 @@ signoff/tauna_core.toml``.
   32 um), which LVS merges.
 - The 3 um drain bus (12 mA) first ran over Rshunt. Rshunt moved up by 2.5 um.
 
+Mirror and monitor inside M1's diffusion
+----------------------------------------
+
+The first row drew M4, M3 and M1 as three PCells, each its own active island. M4's
+one finger then had a diffusion edge on both sides and M3's two fingers had one
+each, while M1's inner fingers have a gate on both sides. The 1:50 mirror and the
+1:100 monitor assume that M3 and M4 match M1, so they now sit inside its diffusion.
+
+M1 is drawn as two halves of 50 fingers, and M3 and M4 sit between them. Neighbours
+share their outer strips, so the row from the first half to the second is one
+continuous Activ. The middle of the row, left to right:
+
+- one dummy finger from M1's outer src strip to M3's vss strip (xdummy_src)
+- M3, two fingers with ref_drain inner
+- one dummy finger from vss to vss (xdummy_mid)
+- M4, one finger with its source on the left
+- one dummy finger from M4's drain to a vss strip (xdummy_mon)
+- one dummy finger from that strip to the second half's src strip (xdummy_src)
+
+Every dummy gate is tied to vss. The dummies are in the schematic, xdummy_src in
+the amplifier and the other two in the bias block. xdummy_mon leaks only the
+off-state current of one 3.36 um finger from mon_drain. The two end dummies stay
+separate islands as before. M2 is drawn as two halves straight over M1's, with M3c
+and M4c over M3 and M4.
+
+M3's and M4's gates are strapped above the row, so that their source strips and the
+dummy gates can reach the tie below on one Metal1 sheet. iref and vb come up in
+Metal2 over the first strip of each device. The halves' gates are joined in Metal4
+under the middle, their casc columns in Metal3 across the gap between the rows, and
+M2's second half reaches vdd in Metal1 over M4c's gate.
+
+LVS merges the two halves of M1 and of M2 back into xm1 and xm2, and the two
+fingers of xdummy_src into one device. ``signoff run signoff/tauna_core.toml`` ended
+in SIGNOFF PASS, with DRC, LVS and the planted fault passing, on the working tree of
+this change on top of commit eed9361. The planted fault of a copied M4 finger now
+also displaces xdummy_mon, and LVS still refuses it. The monitor bench read 100.24%
+at tt before and after the change (``signoff sim signoff/tauna.toml monitor --corner
+tt --samples 0``). Magic writes no stress parameters, so the extracted netlist can't
+show what the shared diffusion gains in silicon.
+
 Capacitance on casc
 -------------------
 

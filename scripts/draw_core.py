@@ -125,8 +125,9 @@ class Drawing:
         cy = (y0 + y1 - (ny - 1) * pitch) / 2
         for i in range(nx):
             for j in range(ny):
-                x, y = cx + i * pitch, cy + j * pitch
-                self.rect(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+                # Snap the lower left corner alone, so that an array centred off the grid keeps exact cuts.
+                x, y = snap(cx + i * pitch - size / 2), snap(cy + j * pitch - size / 2)
+                self.rect(cut, x, y, x + size, y + size)
 
     def via(self, low, high, x0, y0, x1, y1):
         """Metal on every level from low to high over the box, with cuts between."""
@@ -182,7 +183,7 @@ class Drawing:
 class Mos:
     """A kit MOS at (x, y) with its gates strapped in poly and Metal1 on one side."""
 
-    def __init__(self, drawing, device, x, y, gate="bottom", gate_height=0.5):
+    def __init__(self, drawing, device, x, y, gate="bottom", gate_height=0.5, reach=None):
         params = device["params"]
         kind = "nmos" if device["kind"].endswith("nmos") else "pmos"
         cell = drawing.kit.cell(kind, w=params["w"], l=params["l"], ng=params.get("ng", "1"))
@@ -208,7 +209,8 @@ class Mos:
         for a, b in self.fingers:
             c = (a + b) / 2
             drawing.rect("Cont", c - 0.08, contact - 0.08, c + 0.08, contact + 0.08)
-        reach = 0.14 if len(self.fingers) > 1 else 0.25
+        if reach is None:
+            reach = 0.14 if len(self.fingers) > 1 else 0.25
         self.gate_x = (self.fingers[0][0] + self.fingers[0][1]) / 2 - reach, \
             (self.fingers[-1][0] + self.fingers[-1][1]) / 2 + reach
         drawing.rect("M1", self.gate_x[0], self.gate[0], self.gate_x[1], self.gate[1])
@@ -358,15 +360,42 @@ def well(d, x0, y0, x1, y1, tap_x, tap_y):
 
 
 # AMPLIFIER ROW
+def fingers(device):
+    return int(device["params"].get("ng", "1"))
+
+
+def split(device, parts):
+    """The device with its width and fingers divided into parts, for one part's PCell."""
+    params = device["params"]
+    part = dict(params, w=f"{size(device) / parts:g}u", ng=str(fingers(device) // parts))
+    return dict(device, params=part)
+
+
 def amplifier_row(d, devices, x0, y0):
-    """M4, M3 and M1 in one row between dummies; M4c, M3c and M2 stacked straight over them."""
-    row = [("dummy", DUMMY), ("xbias.xm4", devices["xbias.xm4"]), ("xbias.xm3", devices["xbias.xm3"]),
-           ("xamp.xm1", devices["xamp.xm1"]), ("dummy", DUMMY)]
-    mos, x = [], x0
-    for name, device in row:
-        mos.append(Mos(d, device, x, y0))
-        x += (int(device["params"].get("ng", "1")) + 1) * PITCH
-    dummy_left, m4, m3, m1, dummy_right = mos
+    """M1 in two halves with M3 and M4 between them in one diffusion; M2, M3c and M4c straight over them."""
+    amp, cascode = devices["xamp.xm1"], devices["xamp.xm2"]
+    half, finger, pair = split(amp, 2), split(amp, fingers(amp)), split(amp, fingers(amp) // 2)
+    mirror = devices["xbias.xm3"]
+    monitor = devices["xbias.xm4"]
+
+    # ROW
+    # Neighbours share their outer strips, so the halves, the dummy fingers, M3 and M4 are one
+    # diffusion and every finger of M3 and M4 has a gate on both sides, as M1's inner fingers do.
+    # The dummy fingers are xdummy_src (one beside each half), xdummy_mid and xdummy_mon.
+    dummy_left = Mos(d, DUMMY, x0, y0)
+    x = x0 + (fingers(DUMMY) + 1) * PITCH
+    row = []
+    for device, gate in ((half, "bottom"), (finger, None), (mirror, "top"), (finger, None),
+                         (monitor, "top"), (pair, None), (half, "bottom")):
+        if gate:
+            row.append(Mos(d, device, x, y0, gate=gate))
+        else:
+            row.append(Mos(d, device, x, y0, reach=0.13))
+        x += fingers(device) * PITCH
+    m1a, dummy_src, m3, dummy_mid, m4, dummy_mon, m1b = row
+    x += PITCH
+    dummy_right = Mos(d, DUMMY, x, y0)
+    x += (fingers(DUMMY) + 1) * PITCH
 
     # substrate tie row under the gates, dummies tied to it
     tie(d, x0 - 0.5, y0 - 2.0, x + 0.5, y0 - 1.2)
@@ -374,68 +403,96 @@ def amplifier_row(d, devices, x0, y0):
         dummy.extend("all", y0 - 0.3)
         d.rect("M1", dummy.strips[0] - 0.08, y0 - 1.3, dummy.strips[-1] + 0.08, dummy.gate[1])
 
-    # M4 and M3 sources over the top to the left dummy
-    ratio = (size(devices["xbias.xm3"]) + size(devices["xbias.xm4"])) / size(devices["xamp.xm1"])
-    bar = (m1.top + 0.18, m1.top + 0.18 + line_width("M1", AMP_CURRENT * ratio, 0.3))
-    dummy_left.extend("all", bar[1])
-    m4.extend([0], bar[1])
-    m3.extend([0, 2], bar[1])
-    d.rect("M1", dummy_left.strips[0] - 0.08, bar[0], m3.strips[2] + 0.08, bar[1])
+    # mirror and monitor sources and the dummy gates down to the tie on one sheet
+    m3.extend("even", y0 - 0.21)
+    m4.extend("even", y0 - 0.21)
+    dummy_mon.extend(range(1, len(dummy_mon.strips) - 1), y0 - 0.21)
+    left = sum(dummy_src.fingers[0]) / 2 - 0.13
+    right = sum(dummy_mon.fingers[-1]) / 2 + 0.13
+    d.rect("M1", left, y0 - 1.3, right, y0 - 0.21)
+
+    # mirror and monitor gates above, reached in Metal2 over their source strips
+    d.rect("M1", m3.strips[0] - 0.125, m3.gate[0], m3.strips[-1] + 0.125, m3.gate[1])
+    for c in m3.pick("even"):
+        d.cuts("V1", c - 0.125, m3.gate[0], c + 0.125, m3.gate[1])
+    d.rect("M1", m4.strips[0] - 0.125, m4.gate[0], m4.gate_x[1], m4.gate[1])
+    d.cuts("V1", m4.strips[0] - 0.125, m4.gate[0], m4.strips[0] + 0.125, m4.gate[1])
 
     # CASC
-    # M2 has M1's finger count and sits straight over it, so each of M1's inner strips runs on in
-    # Metal1 into M2's inner strip above and carries its own current; a minimum Metal1 line across
-    # the gap only joins the columns into one net. src leaves M1 below its gate and drain leaves M2
-    # above its gate, on Metal3 stubs over their own strips. Most of what casc still sees is the
-    # side coupling between the kit's own strips.
-    m2 = Mos(d, devices["xamp.xm2"], m1.x, bar[1] + 0.18, gate="top")
-    if len(m2.strips) != len(m1.strips):
-        raise SystemExit("xamp.xm2 must have the fingers of xamp.xm1 to sit over it")
-    share = AMP_CURRENT / len(m1.pick("odd"))
-    width = line_width("M1", share, m1.strip_width)
-    for c in m1.pick("odd"):
-        d.rect("M1", c - width / 2, m1.top, c + width / 2, m2.y)
-    middle = (m1.top + m2.y) / 2
-    d.rect("M1", m1.strips[1], middle - 0.08, m1.strips[-2], middle + 0.08)
+    # M2 has M1's finger count and each half sits straight over M1's, so each of M1's inner strips
+    # runs on in Metal1 into M2's inner strip above and carries its own current; a minimum Metal1
+    # line across the gap only joins a half's columns into one net. src leaves M1 below its gate and
+    # drain leaves M2 above its gate, on Metal3 stubs over their own strips. Most of what casc still
+    # sees is the side coupling between the kit's own strips.
+    gap = (m1a.top, m1a.top + 0.95)
+    middle = sum(gap) / 2
+    uppers = []
+    for lower in (m1a, m1b):
+        upper = Mos(d, split(cascode, 2), lower.x, gap[1], gate="top")
+        if len(upper.strips) != len(lower.strips):
+            raise SystemExit("xamp.xm2 must have the fingers of xamp.xm1 to sit over it")
+        share = AMP_CURRENT / 2 / len(lower.pick("odd"))
+        width = line_width("M1", share, lower.strip_width)
+        for c in lower.pick("odd"):
+            d.rect("M1", c - width / 2, lower.top, c + width / 2, upper.y)
+        d.rect("M1", lower.strips[1], middle - 0.08, lower.strips[-2], middle + 0.08)
+        uppers.append(upper)
+    m2a, m2b = uppers
+
+    # the halves' casc in Metal3 over the gap, their gates in Metal4 under M3 and M4
+    inner = (m1a.strips[-2], m1b.strips[1])
+    for c in inner:
+        d.via("M1", "M3", c - 0.125, gap[0] + 0.175, c + 0.125, gap[0] + 0.775)
+        d.via("M2", "M4", c - 0.125, y0 - 0.66, c + 0.125, y0 - 0.06)
+    d.rect("M3", inner[0] - 0.125, middle - 0.15, inner[1] + 0.125, middle + 0.15)
+    d.rect("M4", inner[0] - 0.125, y0 - 0.56, inner[1] + 0.125, y0 - 0.16)
 
     # src: stacks on the even strips, stubs past the gate to a bus below
-    share = AMP_CURRENT / len(m1.pick("even"))
-    bus = (m1.strips[0] - 0.105, y0 - 1.9, m1.strips[-1] + 0.105, y0 - 0.9)
-    reach = max(stack_length(share, 0.21), m1.reach("even", AMP_CURRENT))
-    for box in m1.stacks("even", y0 + 0.05, y0 + 0.05 + reach, 0.21):
-        d.rect("M3", box[0], bus[3], box[2], box[3])
+    bus = (m1a.strips[0] - 0.105, y0 - 1.9, m1b.strips[-1] + 0.105, y0 - 0.9)
+    for lower in (m1a, m1b):
+        share = AMP_CURRENT / 2 / len(lower.pick("even"))
+        reach = max(stack_length(share, 0.21), lower.reach("even", AMP_CURRENT / 2))
+        for box in lower.stacks("even", y0 + 0.05, y0 + 0.05 + reach, 0.21):
+            d.rect("M3", box[0], bus[3], box[2], box[3])
     d.via("M3", "M4", *bus)
     src = bus
 
     # drain: the same above M2, to a bus whose Metal3 and Metal4 together carry the whole current
     height = math.ceil(AMP_CURRENT / (LINE_LIMIT["M3"][1] + LINE_LIMIT["M4"][1]) / 0.05 - 1e-6) * 0.05
-    bus = (m2.strips[0] - 0.125, m2.top + 0.95, m2.strips[-1] + 0.125, m2.top + 0.95 + height)
-    reach = max(stack_length(share, 0.25), m2.reach("even", AMP_CURRENT))
-    for box in m2.stacks("even", m2.top - 0.05 - reach, m2.top - 0.05, 0.25):
-        d.rect("M3", box[0], box[1], box[2], bus[1] + 0.1)
+    bus = (m2a.strips[0] - 0.125, m2a.top + 0.95, m2b.strips[-1] + 0.125, m2a.top + 0.95 + height)
+    for upper in (m2a, m2b):
+        share = AMP_CURRENT / 2 / len(upper.pick("even"))
+        reach = max(stack_length(share, 0.25), upper.reach("even", AMP_CURRENT / 2))
+        for box in upper.stacks("even", upper.top - 0.05 - reach, upper.top - 0.05, 0.25):
+            d.rect("M3", box[0], box[1], box[2], bus[1] + 0.1)
     drain = bus
 
     # mirror cascode over M3: ref_drain straight up on the inner strips, iref down the outer ones to M3's gate
-    m3c = Mos(d, devices["xbias.xm3c"], m3.x, m2.y, gate="top")
+    m3c = Mos(d, devices["xbias.xm3c"], m3.x, gap[1], gate="top")
     low = m3.band([1], y0 + 0.1, y0 + 2.6)
     high = m3c.band([1], m3c.y + 0.1, m3c.top - 0.1)
     d.rect("M2", low[0], low[1], low[2], high[3])
     for i in (0, 2):
         ref = m3c.band([i], m3c.y + 0.1, m3c.top - 0.1)
         d.rect("M2", ref[0], m3.gate[0], ref[2], ref[3])
-    d.rect("M2", m3.strips[0] - 0.125, m3.gate[0], m3.strips[2] + 0.125, m3.gate[1])
-    d.rect("M1", m3c.gate_x[0], m3c.gate[0], m2.gate_x[0], m3c.gate[1])
 
     # monitor cascode over M4, drain on the left
-    m4c = Mos(d, devices["xbias.xm4c"], m4.x, m2.y, gate="top")
+    m4c = Mos(d, devices["xbias.xm4c"], m4.x, gap[1], gate="top")
     low = m4.band([1], y0 + 0.1, y0 + 2.6)
     high = m4c.band([1], m4c.y + 0.1, m4c.top - 0.1)
     d.rect("M2", low[0], low[1], low[2], high[3])
     imon = m4c.band([0], m4c.y + 0.1, m4c.top - 0.1)
 
-    for device in (m1, m2, m3, m4, m4c):
+    # vdd on the cascode gates: M2's first half to M3c, and over M4c's gate to the second half
+    d.rect("M1", m2a.gate_x[1], m3c.gate[0], m3c.gate_x[0], m3c.gate[1])
+    over = (m2a.top + 0.9, m2a.top + 1.1)
+    d.rect("M1", m3c.gate_x[1] - 0.3, m3c.gate[0], m3c.gate_x[1], over[1])
+    d.rect("M1", m3c.gate_x[1] - 0.3, over[0], m2b.gate_x[0] + 0.3, over[1])
+    d.rect("M1", m2b.gate_x[0], m2b.gate[0], m2b.gate_x[0] + 0.3, over[1])
+
+    for device in (m1a, m1b, m2a, m2b, m4c):
         d.via("M1", "M2", device.gate_x[0], device.gate[0], device.gate_x[1], device.gate[1])
-    return {"m1": m1, "m2": m2, "m3": m3, "m4": m4, "m4c": m4c, "src": src, "drain": drain,
+    return {"m1": m1a, "m2": m2a, "m3": m3, "m4": m4, "m4c": m4c, "src": src, "drain": drain,
             "imon": imon, "end": x}
 
 
@@ -464,23 +521,28 @@ def amplifier(d, devices, x, y):
     d.rect("TM1", x - 3.5, high[3], rfin[0] + 1, high[3] + 2.0)
 
     # mirror filter: iref on the top head, vb on the bottom
+    # iref passes under the src trunk in Metal2, and vb in Metal1 so that it also clears the gate
+    # line. Each rises in Metal2 over the first strip of M3 or M4 to its gate above the row.
     low, high = res(d, devices["xbias.xrfilt"], x + 48, y)
-    d.rect("M2", m3.gate_x[0], y + 6, m3.gate_x[1], m3.gate[1])
-    d.via("M2", "M3", m3.gate_x[0] - 0.2, y + 6, m3.gate_x[1], y + 7)
-    d.rect("M3", high[0], y + 6, m3.gate_x[1], y + 7)
+    turn = middle - 13.5
+    column = m3.strips[0]
+    d.rect("M3", high[0], y + 6, turn, y + 7)
     d.rect("M3", high[0], y + 6, high[2], high[3] + 0.4)
     d.via("M1", "M3", high[0], high[1], high[2], high[3] + 0.4)
+    d.via("M2", "M3", turn - 0.5, y + 6, turn, y + 7)
+    d.rect("M2", turn - 0.5, y + 6, column + 0.125, y + 7)
+    d.rect("M2", column - 0.125, y + 6, column + 0.125, m3.gate[1])
     d.label("M3", "iref", high[0] + 0.5, y + 6.5)
-    d.rect("M2", m4.gate_x[0], low[1], m4.gate_x[1], m4.gate[1])
-    d.rect("M2", low[0], low[1], m4.gate_x[1], low[3])
+    column = m4.strips[0]
+    d.rect("M1", low[0], low[1], column + 0.125, low[3])
+    d.via("M1", "M2", column - 0.125, low[1], column + 0.125, low[3])
+    d.rect("M2", column - 0.125, low[1], column + 0.125, m4.gate[1])
     d.via("M1", "M2", low[0], low[1], low[2], low[3])
     d.label("M2", "vb", low[0] + 0.5, low[1] + 0.15)
     vb = low
 
     # monitor and its enable
-    imon = r["imon"]
-    d.rect("M2", imon[0] - 5, imon[1], imon[2], imon[1] + 0.3)
-    d.label("M2", "imon", imon[0] - 4.5, imon[1] + 0.15)
+    d.label("M2", "imon", *center(r["imon"]))
     d.rect("M2", m4c.gate_x[0] - 0.3, m4c.gate[0], m4c.gate_x[1], m4c.gate[1] + 2)
     d.label("M2", "mon_on", m4c.gate_x[0], m4c.gate[1] + 1.5)
 
