@@ -1,26 +1,20 @@
 TAUNA drawn core alone, test state off, -30 dBm at 4 GHz
 .include ../circuits/tauna_core.spice
 .include ../models/inductor_q10.spice
-.include ../models/bondwire.spice
+.include package.spice
 
 vsup vsup 0 {vdd}
 xcore rfin tee gate src drain peak rfout vb iref tin vdet imon tm0 tm1
-+ loop_on loop_off thru_on thru_off ref_on ref_off mon_on vdd 0 tauna_core
++ loop_on loop_off thru_on thru_off ref_on ref_off mon_on vdd vss tauna_core
+xpkg rfin_pin rfout_pin rfin rfout src vdd vss vsup package
 
 * INDUCTORS OUTSIDE THE CORE
-xlg tee gate inductor_q10 l=3.5n
-xlb tee vb inductor_q10 l=3.8n
+xlg tee gate inductor_q10 l=2.8n
+xlb tee vb inductor_q10 l=7.1n
 xlload drain peak inductor_q10 l=2.9n
 
-* PADS AND BOND WIRES
-xpad_rfin rfin 0 cparasitic c=80f
-xpad_rfout rfout 0 cparasitic c=80f
-xpad_tin tin 0 cparasitic c=80f
-xpad_src src 0 cparasitic c=80f
-xbw_src src 0 bondwire l=0.7n
-xbw_vdd vsup vdd bondwire l=1n
-
 * TESTER
+xpad_tin tin vss cparasitic c=80f
 ibias vsup iref 240u
 rmeter vdet 0 10meg
 cmeter vdet 0 10p
@@ -31,19 +25,19 @@ rtin tin 0 50
 
 * DECODER OUTPUTS AT THEIR OFF-STATE LEVELS
 * The decoder is not part of the core, so its outputs are driven through 1 kohm
-rloop_on loop_on 0 1k
-rloop_off loop_off vsup 1k
-rthru_on thru_on 0 1k
-rthru_off thru_off vsup 1k
-rref_on ref_on 0 1k
-rref_off ref_off vsup 1k
-rmon_on mon_on 0 1k
+rloop_on loop_on vss 1k
+rloop_off loop_off vdd 1k
+rthru_on thru_on vss 1k
+rthru_off thru_off vdd 1k
+rref_on ref_on vss 1k
+rref_off ref_off vdd 1k
+rmon_on mon_on vss 1k
 
 vtone tone 0 sin(0 20m 4g)
-rsrc tone rfin 50
-rload rfout 0 50
+rsrc tone rfin_pin 50
+rload rfout_pin 0 50
 
 .tran 10p 25n
-.meas tran vout_rms rms v(rfout) from=15n to=25n
+.meas tran vout_rms rms v(rfout_pin) from=15n to=25n
 .meas tran gain_db param='10 * log10(vout_rms^2 / 50 / 1e-6)'
 .end

@@ -28,8 +28,8 @@ rload rfout 0 50
 .control
 * Two windows of 20 tone periods; their difference shows that rfin has settled.
 tran 10p 32n 0 10p
-meas tran rfin_rms_early rms v(rfin) from=17n to=22n
-meas tran rfin_rms rms v(rfin) from=27n to=32n
+meas tran rfin_rms_early rms v(xboard.rfin) from=17n to=22n
+meas tran rfin_rms rms v(xboard.rfin) from=27n to=32n
 let rfin_amp_mv = rfin_rms * sqrt(2) * 1e3
 let rfin_settle_pct = (rfin_rms / rfin_rms_early - 1) * 100
 print rfin_amp_mv rfin_settle_pct

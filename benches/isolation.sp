@@ -19,7 +19,8 @@ rout src_out rfout 50
 * renames probes only on a core placed at the deck's top level. The bench needs the drawn core.
 
 * SUPERPOSITION
-* det_in = T v(rfin) + L v(rfout), with T and L the transfers with the other port shorted.
+* det_in = T v(rfin) + L v(rfout) at the die's pads, with T and L the transfers with the other pad shorted.
+* Every voltage is taken from the die's vss, which rides on its down-bonds, since the detector's gate sees it so.
 * Driving each port in turn gives two equations, so the path from one port through the
 * amplifier into the other port's tap drops out of both figures.
 .control
@@ -29,15 +30,15 @@ set supply_v = $&supply
 
 * Reference setting
 ac lin 1 4g 4g
-let in_a = v(rfin)
-let out_a = v(rfout)
-let det_a = v(xboard.xdut.xcore.xdet_det_in)
+let in_a = v(xboard.rfin) - v(xboard.vss)
+let out_a = v(xboard.rfout) - v(xboard.vss)
+let det_a = v(xboard.xdut.xcore.xdet_det_in) - v(xboard.vss)
 alter vin ac = 0
 alter vout ac = 1
 ac lin 1 4g 4g
-let in_b = v(rfin)
-let out_b = v(rfout)
-let det_b = v(xboard.xdut.xcore.xdet_det_in)
+let in_b = v(xboard.rfin) - v(xboard.vss)
+let out_b = v(xboard.rfout) - v(xboard.vss)
+let det_b = v(xboard.xdut.xcore.xdet_det_in) - v(xboard.vss)
 let determinant = ac1.in_a * out_b - ac1.out_a * in_b
 let from_rfin = (ac1.det_a * out_b - det_b * ac1.out_a) / determinant
 let from_rfout = (ac1.in_a * det_b - in_b * ac1.det_a) / determinant
@@ -51,15 +52,15 @@ alter vtm1 dc = 0
 alter vin ac = 1
 alter vout ac = 0
 ac lin 1 4g 4g
-let in_a = v(rfin)
-let out_a = v(rfout)
-let det_a = v(xboard.xdut.xcore.xdet_det_in)
+let in_a = v(xboard.rfin) - v(xboard.vss)
+let out_a = v(xboard.rfout) - v(xboard.vss)
+let det_a = v(xboard.xdut.xcore.xdet_det_in) - v(xboard.vss)
 alter vin ac = 0
 alter vout ac = 1
 ac lin 1 4g 4g
-let in_b = v(rfin)
-let out_b = v(rfout)
-let det_b = v(xboard.xdut.xcore.xdet_det_in)
+let in_b = v(xboard.rfin) - v(xboard.vss)
+let out_b = v(xboard.rfout) - v(xboard.vss)
+let det_b = v(xboard.xdut.xcore.xdet_det_in) - v(xboard.vss)
 let determinant = ac3.in_a * out_b - ac3.out_a * in_b
 let from_rfin = (ac3.det_a * out_b - det_b * ac3.out_a) / determinant
 let from_rfout = (ac3.in_a * det_b - in_b * ac3.det_a) / determinant

@@ -52,7 +52,7 @@ let vt_drift_uv = (vt_end - vt_start) * 1e6
 let reading_ref_mv = abs(vr - v0) * 1e3
 let reading_thru_mv = abs(vt - v0) * 1e3
 print v0_drift_uv vr_drift_uv vt_drift_uv reading_ref_mv reading_thru_mv
-meas tran rfin_rms rms v(rfin) from=130n to=140n
+meas tran rfin_rms rms v(xboard.rfin) from=130n to=140n
 meas tran rfout_rms rms v(rfout) from=307n to=317n
 let rfin_amp_mv = rfin_rms * sqrt(2) * 1e3
 let rfout_amp_mv = rfout_rms * sqrt(2) * 1e3

@@ -15,6 +15,6 @@ rload rfout 0 50
 * Supply current includes iref, which the bench draws from vsup
 .meas tran supply_ma avg par('-i(vsup) * 1e3') from=40n to=60n
 .meas tran supply_mw param='supply_ma * vdd'
-.meas tran m1_ma avg par('i(v.xboard.vsense_src) * 1e3') from=40n to=60n
+.meas tran m1_ma avg par('i(v.xboard.xpkg.vsense_src) * 1e3') from=40n to=60n
 .meas tran drain_v avg v(xboard.xdut.drain) from=40n to=60n
 .end

@@ -7,7 +7,7 @@ xm3c iref vdd ref_drain vss sg13_lv_nmos w=3.36u l=0.13u ng=2 as=0.638p ad=1.142
 
 * VB FILTER AND BYPASS
 * 5.2k into 7.4 pF puts the pole near 4 MHz, so M3's noise never reaches the gate.
-* The bypass is also the AC ground of Lb's cold end (4.3 ohm at 4 GHz).
+* The bypass is also the AC ground of Lb's cold end (5.4 ohm at 4 GHz).
 xrfilt iref vb vss rppd w=1u l=20u
 xcbyp vb vss cap_cmim w=70u l=70u
 

@@ -13,7 +13,7 @@ xcore rfin tee gate src drain peak rfout vb iref tin vdet imon tm0 tm1
 xdec tm0 tm1 loop_on loop_off thru_on thru_off ref_on ref_off mon_on vdd vss mode_decoder
 
 * INDUCTORS OUTSIDE THE CORE
-xlg tee gate inductor_q10 l=3.5n
-xlb tee vb inductor_q10 l=3.8n
+xlg tee gate inductor_q10 l=2.8n
+xlb tee vb inductor_q10 l=7.1n
 xlload drain peak inductor_q10 l=2.9n
 .ends tauna

@@ -560,7 +560,7 @@ def amplifier(d, devices, x, y):
     d.rect("M1", low[0], drain[1] + 0.6, low[2], low[3])
     d.via("M1", "M3", low[0], drain[1] + 0.6, low[2], drain[3])
     shunt_top = high
-    low, high = res(d, devices["xamp.xrload"], x + 102, y + 36)
+    low, high = res(d, devices["xamp.xrload"], x + 98, y + 36)
     d.rect("M1", shunt_top[0], shunt_top[1], shunt_top[2], low[3])
     # The kit's head strip is 0.3 um of Metal1, so the load current leaves the head over its whole width.
     d.rect("M1", low[0], low[1] - 2, low[2], low[3])
