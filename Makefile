@@ -44,8 +44,11 @@ typical: netlists layout
 	@for bench in $(BENCHES); do tail -n +3 build/typical/$$bench/spec/table.md; done
 
 # K from the loopback bench at tt, written to tauna/calibration.toml with the run that made it
+# The loopback row may miss until K is re-derived, so signoff's exit status is left aside here.
+# derive_k.py refuses a log that lacks any of its four readings, so a crashed run still fails.
 calibrate: netlists layout
-	signoff sim signoff/tauna.toml loopback --corner tt --samples 0 --out build/calibrate
+	rm -rf build/calibrate
+	-signoff sim signoff/tauna.toml loopback --corner tt --samples 0 --out build/calibrate
 	$(PYTHON) scripts/derive_k.py --run "signoff sim signoff/tauna.toml loopback --corner tt --samples 0 ($$(git rev-parse --short HEAD))" \
 	  build/calibrate/spec/loopback/tt/run.log
 

@@ -31,9 +31,9 @@ Block diagram
 The amplifier is one cascode common-source stage. Its input match is a fourth-order
 Tee bandpass: the source bond wire degenerates M1 and resonates with C1, and Lg and
 Lb resonate the gate reactance. The bias enters at the AC-ground end of Lb, so no
-resistor touches the gate. The load is Lload with a 300 ohm shunt and Rload, and C2
-completes the output match. Lg (3.5 nH), Lb (3.8 nH) and Lload (2.9 nH) are external
-to the drawn core and are modelled with a Q of 10.
+resistor touches the gate. The load is Lload with a 319 ohm shunt and Rload, and C2
+with the output bond wire completes the output match. Lg (2.8 nH), Lb (7.1 nH) and
+Lload (2.9 nH) are external to the drawn core and are modelled with a Q of 10.
 
 Pins
 ----
@@ -52,7 +52,7 @@ Pins
      - RF output, 50 ohm, AC-coupled by C2, 4.7 kohm DC return on chip
    * - src
      - inout
-     - source of M1, to ground through the package bond wire
+     - source of M1, to the paddle through its own 0.7 nH bond wire
    * - vdd, vss
      - supply
      - 1.2 V nominal, 1.14 to 1.26 V
@@ -73,6 +73,48 @@ Pins
      - bias monitor current sink, I(M1)/100
 
 A biased neighbouring stage on rfin or rfout needs an external DC block.
+
+Package
+-------
+
+Every figure holds at the package pins with the die bonded as below, and the bonds
+are a condition of use. The input wire is part of the input match and the output
+wire part of the output match.
+
+::
+
+          board                 package                     die
+   rfin  ---- 50 ohm ---- pin ---- 0.5 nH ---- pad 80 fF ---- C1 ...
+   rfout ---- 50 ohm ---- pin ---- 0.5 nH ---- pad 80 fF ---- C2 ...
+                         paddle --- 0.7 nH +-0.1 nH ---- pad 80 fF ---- src (M1)
+                         paddle --- 2 x 0.7 nH in parallel ----------- vss
+   supply -------------- pin ---- 1 nH ------------------------------ vdd (15 pF on chip)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Bond
+     - Spread covered
+   * - rfin, rfout
+     - one wire each, 0.5 nH, from the 50 ohm port to an 80 fF pad
+     -
+   * - src
+     - one wire, 0.7 nH, to the grounded paddle
+     - 0.6 and 0.8 nH: S21 and S11 rows at every corner
+   * - vss
+     - two down-bonds of 0.7 nH to the paddle (0.35 nH)
+     - one down-bond (0.7 nH): K row at every corner
+   * - vdd
+     - one wire, 1 nH
+     -
+   * - tin, tm0, tm1, vdet, imon, iref
+     - one wire each, DC or test pins
+     -
+
+Every wire is simulated with about 50 mohm per nH of DC resistance and, in series,
+the loss that gives it a Q of 10 at 4 GHz. M1's source must have its own wire. A
+shared wire adds the rest of the die's current to the degeneration and was not run.
 
 Test states
 -----------
@@ -108,7 +150,7 @@ rfout in 50 ohm, and reads vdet three times:
 - Vr in the reference setting with the tone on,
 - Vt in the through setting with the tone on.
 
-The gain is G = 10 log10((Vt - V0) / (Vr - V0)) + K with K = -0.2444 dB
+The gain is G = 10 log10((Vt - V0) / (Vr - V0)) + K with K = 2.721 dB
 (tauna/calibration.toml, derived at tt on the extracted core). The detector's law and
 the coupling cancel in the ratio. Each reading must be taken after vdet settles, at
 least 115 ns after the tone starts and 165 ns after the switch to the through

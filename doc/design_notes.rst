@@ -11,9 +11,11 @@ The first amplifier drew Rload as rppd of 10 um by 0.385 um for 10 ohm, and the
 drain sat at 0.87 V at tt in the deck that the match was searched with (a scratch
 deck, not kept), a drop of 0.33 V against the 0.30 V budget. The cause
 was rppd's head resistance, about 70 ohm um at each pair of contacts, which made
-the resistor 17 ohm. Rload is now 20 um wide and 0.4 um long (8.7 ohm), and the drop
-is 0.28 V at tt and 0.26 V at ss_cold (drain_v of the power bench in ``signoff run
-signoff/tauna.toml`` on commit 14b079c).
+the resistor 17 ohm. Rload was then drawn 20 um wide and 0.4 um long (8.7 ohm), and
+the drop was 0.28 V at tt and 0.26 V at ss_cold (drain_v of the power bench in
+``signoff run signoff/tauna.toml`` on commit 14b079c). Rppd.e asks for a length of at
+least 0.5 um, so from commit a1ae38e Rload was 23 um by 0.5 um for the same 8.7 ohm.
+On the package it is 27 um by 0.5 um (7.4 ohm), see the stage in its package.
 
 Monitor ratio after M1 was widened
 ----------------------------------
@@ -739,3 +741,150 @@ close. With Rshunt retyped, the 50 ohm port sets most of the load's real part, s
 gain rises by 1.7 dB at most and ip1db falls by about as much. The three kinds of slip, 17 values in all, reach -9.41 dBm
 at best (Rload l=3u), 12.6 dB short of the limit, and the fault stays on the pending
 list with these records.
+
+The stage in its package
+------------------------
+
+Until commit e934a7b every bench's board tied the core's vss to the ideal ground,
+brought rfin and rfout to the 50 ohm ports through their pads alone, and gave the
+bond wires their loss as a parallel resistor. benches/package.spice now holds the
+stated package (architecture, Package): M1's source on one 0.7 nH wire (lbond), vss on
+two 0.7 nH down-bonds in parallel (lvss, 0.35 nH), vdd on 1 nH, and 0.5 nH between
+each RF pad and its port. Every wire has its DC resistance (50 mohm per nH) and the
+loss that gives Q = 10 at 4 GHz in series. That loss sits across a small inductor
+that shorts it below about 100 MHz, so the DC drops stay those of the metal.
+
+On this board the stage as it was read S21 of 8.42 to 11.91 dB at tt, a ripple of
+3.49 dB, S11 at most -10.50 dB and S22 at most -8.61 dB (``signoff sim
+signoff/tauna.toml sparam --corner tt`` on the extracted core, working tree before
+the re-centring). The same deck at ss_hot, in a scratch script (not kept) that edits
+the deck signoff writes, read S21 from 7.86 dB, S11 -9.81 dB and S22 -8.16 dB. With
+vss on one down-bond, K fell to 0.94 at tt and 0.84 at ff_cold, both near 2.4 GHz.
+On the schematic at tt, S21 peaked near 3.2 GHz and fell by 3 dB to 4.9 GHz, while S11
+was still lowest near 4 GHz.
+
+The same scratch script searched C1, C2, Rshunt, Rload, Lg, Lb and Lload on the
+extracted netlist, one value at a time in steps of 12% down to 1.5%, keeping the
+worst of the margins to S21, ripple, S11, S22 and K at tt, ss_hot and ff_cold, and
+K at tt and ff_cold with one down-bond. M1's current stays at 12.1 mA, since the
+mismatch row already reads 13.11 mA against 14 mA. The rounded result:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - Now
+   * - C1
+     - 30 um, 1.35 pF
+     - 33.5 um, 1.69 pF
+   * - C2
+     - 24 um, 0.86 pF
+     - 19.6 um, 0.58 pF
+   * - Rshunt
+     - 2 by 2 um, 294 ohm
+     - 2 by 2.2 um, 319 ohm
+   * - Rload
+     - 23 by 0.5 um, 8.7 ohm
+     - 27 by 0.5 um, 7.4 ohm
+   * - Lg
+     - 3.5 nH
+     - 2.8 nH
+   * - Lb
+     - 3.8 nH
+     - 7.1 nH
+   * - Lload
+     - 2.9 nH
+     - 2.9 nH
+
+Lb alone at 7.1 nH took K with one down-bond at ff_cold from 0.84 (2.4 GHz) to 1.23
+at the end of the sweep, and Lg, C1 or the output parts alone did not (scratch
+script, earlier extraction with the new values typed in). Lb and C1 resonate near
+2.2 GHz at the old values and near 1.45 GHz at the new ones (by hand), and K's dip
+sat near the first, where the stage still had gain and its input was mismatched.
+Moving that resonance further below the band was enough, so the ground return got
+no damping of its own.
+
+On commit e934a7b (``signoff sim signoff/tauna.toml sparam`` and ``stability`` at each
+corner, with ``--at lbond=0.6n,0.8n`` and ``--at lvss=0.7n``, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 min (dB)
+     - Ripple (dB)
+     - S11 max (dB)
+     - S22 max (dB)
+     - K min
+     - S21 min, lbond 0.8 nH (dB)
+     - S11 max, lbond 0.8 nH (dB)
+     - K min, one down-bond
+   * - tt
+     - 9.24
+     - 2.04
+     - -11.25
+     - -9.56
+     - 1.225
+     - 8.77
+     - -10.27
+     - 1.203
+   * - ss_hot
+     - 8.79
+     - 2.11
+     - -11.22
+     - -9.07
+     - 1.196
+     - 8.34
+     - -10.36
+     - 1.178
+   * - ss_cold
+     - 9.40
+     - 2.10
+     - -10.99
+     - -8.91
+     - 1.200
+     - 8.92
+     - -9.98
+     - 1.182
+   * - ff_cold
+     - 9.44
+     - 1.91
+     - -11.50
+     - -8.78
+     - 1.259
+     - 8.97
+     - -10.46
+     - 1.232
+
+At lbond 0.6 nH S21 is 0.5 dB higher and S11 1 dB lower at every corner. K has its
+lowest value at the sweep's upper end (20 GHz) at every corner. A scratch sweep to
+60 GHz on the earlier extraction with the new values typed in read K of at least
+1.12 at tt and ff_cold, with either vss return, although the lumped wires mean little
+there. The noise figure at most is 2.16 dB (ss_hot) and 1.56 dB at 4 GHz and tt
+(``signoff sim signoff/tauna.toml noise`` at each corner on the working tree of
+commit e934a7b).
+
+Rload into the rfout column
+---------------------------
+
+Rload widened to 27 um at its old place reached over the Metal5 column that takes
+rfout up to the through tap, and the via stack on its vdd head shorted the two, so
+extraction refused the core ("the ports rfout and vdd are shorted"). Rload moved 4 um
+to the left, where its left edge is where it was before it widened. ``signoff run
+signoff/tauna_core.toml --only drc,lvs`` then passed.
+
+Isolation read against the die's vss
+------------------------------------
+
+The isolation bench solves for the transfers from each pad to det_in. On the package
+its first run read 26.5 dB for the idle through tap and 13.6 dB for the idle reference
+tap at tt, against 45 dB. The voltages were taken from the board's ground, while the
+die's vss now moves with the current in its down-bonds, and the detector's gate sees
+det_in against vss. With every voltage of the solve taken from the die's vss the
+bench reads 69.2 and 54.7 dB, with transfers of 0.749 for both taps (``signoff sim
+signoff/tauna.toml isolation --corner tt``, tree of commit e934a7b).
+
+The loading bench still drives the core's pads from an ideal source, since it
+measures the capacitance that the test circuitry adds on the die, which the package
+does not change.

@@ -242,3 +242,73 @@ failing cases are those of that review.
      - 8.7 ohm of rppd in series with one half of the decap.
      - The sparam bench's 1 to 9 GHz sweep (s21_below_band_max_db), K at every
        corner, and the design notes.
+
+The drawn core in its package
+-----------------------------
+
+Once every row met on the extracted core, the circuits, benches, layout script,
+model fit and documents were read again, and the extracted core was run on variants
+of the benches' board that differ only in the package (sparam and stability at tt,
+ss_hot and ff_cold). P5 and P6 concern the model and the headroom fault, which are
+still open (signoff/pending). Figures in the failing cases are extracted, on the
+stage as it was before the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - Every bench tied vss to the ideal ground, while the decap and Lb's bypass
+       return the drain and gate currents through it. With vss on two 0.7 nH
+       down-bonds K fell from 6.0 to 1.37 at 2.3 GHz (tt) and S22 to -7.88 dB at
+       ss_hot. On the whole package with one down-bond K was 1.10 at tt and 1.01 at
+       ff_cold.
+     - The board holds the stated package, vss on its down-bonds as well as src and
+       vdd. Lb at 7.1 nH moves its resonance with C1 from near 2.2 GHz to near
+       1.45 GHz, away from K's dip, so the ground return needs no damping of its
+       own.
+     - Rows stability_k and stability_delta on the package at every corner, and the
+       own row stability_k_one_down_bond (vss on one 0.7 nH down-bond) at every
+       corner. Design notes, the stage in its package.
+   * - P2
+     - serious
+     - rfin and rfout reached the 50 ohm ports through their pads only. With 0.5 nH
+       on each RF pin S21 fell to 7.95 dB at ss_hot, and on the whole package to
+       7.45 dB with S11 at -9.45 dB. Retuning C1 and C2 alone gave back about
+       0.8 dB.
+     - The input wire is the series arm with C1 and the output wire joins C2's
+       L-match. C1, C2, Rshunt, Rload, Lg and Lb were re-centred on the package,
+       with M1's current unchanged.
+     - Rows s21, s11, s22 and s21_ripple on the package at every corner.
+   * - P3
+     - serious
+     - Lbond had no tolerance. S21 at ss_hot moved by -0.41 dB per +0.1 nH.
+     - Lbond is stated as 0.7 nH +-0.1 nH, a condition of use in the datasheet.
+     - Own rows s21_lbond and s11_lbond at 0.6 and 0.8 nH at every corner.
+   * - P4
+     - serious
+     - The bond wires' loss was a parallel resistor set for Q = 10 at 4 GHz, so
+       their Q fell as 1/f and damped the Lbond resonance that the stability sweep
+       exists to see. The same wire with its loss in series read S21 0.35 dB lower
+       at ss_hot.
+     - Every wire carries its DC resistance and its 4 GHz loss in series. A small
+       inductor across the loss shorts it below about 100 MHz, so DC sees only the
+       metal.
+     - The stability and sparam rows on the package (models/bondwire.spice).
+   * - P7
+     - minor
+     - M4 and M3 were PCells of their own beside M1, each its own active island, so
+       M4's one finger had a diffusion edge on both sides while M1's inner fingers
+       have none. The monitor's worst mismatch sample read 90.6% against 90%.
+     - M1 is drawn as two halves of 50 fingers with M3 and M4 between them, in one
+       continuous diffusion, each finger of M3 and M4 with a gate on either side.
+       The dummy fingers are in the schematic.
+     - LVS of the drawn core, and the planted fault of a copied M4 finger, which
+       LVS still refuses. The models carry no stress terms, so the monitor's
+       mismatch row cannot show the gain.
