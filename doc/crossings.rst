@@ -43,31 +43,12 @@ here at 1.26 V.
 Results
 -------
 
-Every block kept working at every crossing. One own row was missed. With the
-tester tone at -30 dBm, the rfin amplitude in loopback came to 4.48 mV at
-x_ff_hot_lv and 4.49 mV at x_ss_hot_bcs against 4.5 mV. Both corners are hot, where
-S_inj has its highest resistance, with best-case capacitors, where Cc is 10% small.
-Cc grew from 1.0 to 1.13 pF (cmim 27.5 by 27.5 um), and the two loopback runs then
-read 4.60 mV at both corners (``signoff sim signoff/crossings/tauna_crossings.toml
-loopback --corner CORNER``). The case is kept as the own row
-loopback_rfin_fast_hot, which now runs the short injection bench at ff_cold's
-transistors and passives at 85 C and 1.14 V, the same corner as x_ff_hot_lv. On the extracted core
-the amplitude fell short again, and Cc is now 2.06 pF (design notes, rfin amplitude
-on the extracted core).
-
-The stretch rows for S22 (-10 dB) and S21 ripple (1 dB) are missed at every
-crossing as at every locked corner. The table below holds every row of the
-schematic run before the Cc change. Figures are schematic, with wire-load
-estimates, since the crossings were run before the core was drawn.
-
-Loopback on the extracted core
-------------------------------
-
-After the detector's average cap went down to 2 um and the loopback windows moved
-earlier (design notes, the detector's average and the CI time), the loopback and
-injection benches were run again at the four crossings on the extracted core
-(``signoff sim signoff/crossings/tauna_crossings.toml loopback --corner CORNER``,
-then ``injection``, on the tree of commit d03fbb6, with K = -0.2444 dB):
+The last run was ``make -j4 crossings`` on commit 53a1cf2, every bench on the
+extracted core in the stated package. Every block kept working at every crossing,
+and every row held except the stretch rows for S22 (-10 dB) and S21 ripple (1 dB),
+which are missed at every locked corner too. The lowest S21 is 8.64 dB at
+x_ss_hot_bcs, and 8.20 dB there with the source wire at 0.8 nH. K is at least 1.19
+with vss on one down-bond. The loopback figures:
 
 .. list-table::
    :header-rows: 1
@@ -79,30 +60,41 @@ then ``injection``, on the tree of commit d03fbb6, with K = -0.2444 dB):
      - Largest window drift (uV)
      - rfin amplitude (mV)
    * - x_ss_cold_hv
-     - -0.235
-     - 2.260
-     - 28.23
-     - 4.2
-     - 5.249
+     - 0.009
+     - 3.82
+     - 25.9
+     - 7.2
+     - 5.72
    * - x_ff_hot_lv
-     - 0.224
-     - 0.538
-     - 6.03
-     - 0.2
-     - 4.683
+     - -0.077
+     - 1.01
+     - 5.58
+     - 0.4
+     - 5.20
    * - x_ss_hot_bcs
-     - 0.262
-     - 0.583
-     - 6.34
-     - 0.3
-     - 4.647
+     - -0.115
+     - 1.11
+     - 5.88
+     - 0.6
+     - 5.18
    * - x_ff_cold_wcs
-     - -0.126
-     - 2.238
-     - 28.68
-     - 3.6
-     - 5.202
-
-Every loopback row held. The table below is the earlier schematic run.
+     - 0.176
+     - 3.74
+     - 26.2
+     - 6.1
+     - 5.67
 
 .. include:: crossings_table.rst
+
+Earlier runs
+------------
+
+The first crossing run, on the schematic with wire-load estimates, missed one own
+row. With the tester tone at -30 dBm, the rfin amplitude in loopback came to 4.48 mV
+at x_ff_hot_lv and 4.49 mV at x_ss_hot_bcs against 4.5 mV. Both corners are hot,
+where S_inj has its highest resistance, with best-case capacitors, where Cc is 10%
+small. Cc grew from 1.0 to 1.13 pF, and the two loopback runs then read 4.60 mV at
+both corners. The case is kept as the own row loopback_rfin_fast_hot, which runs
+the short injection bench at ff_cold's transistors and passives at 85 C and 1.14 V,
+the same corner as x_ff_hot_lv. On the extracted core the amplitude fell short
+again, and Cc is now 2.06 pF (design notes, rfin amplitude on the extracted core).

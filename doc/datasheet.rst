@@ -157,7 +157,7 @@ least 115 ns after the tone starts and 165 ns after the switch to the through
 setting on chip, which the slowest corners need with about 15% to spare (extracted,
 design notes). A tester's own settling is far longer. Vr - V0 reads 0.73 to 1.78 mV
 and Vt - V0 8.3 to 21.8 mV over the four corners (extracted, the run named at the
-head of the electrical table), and down to 0.54 and 6.0 mV at fast transistors,
+head of the electrical table), and down to 1.01 and 5.58 mV at fast transistors,
 85 C and 1.14 V (extracted, doc/crossings.rst).
 
 Electrical characteristics
@@ -206,7 +206,7 @@ noise voltage. The output is a 50 ohm source, so S22 is not modelled. The model
 bench fits it at each corner from the extracted core's power sweep, S-parameters and
 noise, and the gain comes from the small-signal end of the power sweep, not from the
 S21 that the model is then compared with. The fit at tt (``make iip3`` on the tree of
-commit 93dc58f, its first step):
+commit 53a1cf2, its first step):
 
 .. list-table::
    :header-rows: 1
@@ -215,32 +215,32 @@ commit 93dc58f, its first step):
      - Value
      - Meaning
    * - gain_db
-     - 10.553
+     - 10.665
      - S21 at 4 GHz
    * - v_sat
-     - 0.711 V
+     - 0.720 V
      - tanh limit of the output amplitude into 50 ohm
    * - c_series, l_shunt
-     - 0.968 pF, 3.121 nH
+     - 1.084 pF, 5.098 nH
      - input network
    * - l_gate, c_gate, r_gate
-     - 2.247 nH, 0.591 pF, 66.7 ohm
+     - 2.284 nH, 0.664 pF, 65.3 ohm
      - gate branch
    * - f_first, q_first
-     - 2.463 GHz, 1.81
+     - 2.625 GHz, 0.95
      - first band-pass section
    * - f_second, q_second
-     - 5.475 GHz, 1.69
+     - 5.124 GHz, 1.25
      - second band-pass section
    * - noise_voltage
      - 0.309 nV/rtHz
      - input-referred noise
 
-The fit's errors at tt are 0.010 rms on complex S11 from 2.5 to 5.5 GHz, 0.35 dB rms
-on the S21 shape from 2 to 7 GHz (worst at the edges) and 0.14 dB rms on the gain
-up to 3 dB of compression. With tones at 3.99 and 4.01 GHz and -35 to -20 dBm each,
-the model's input IP3 is 2.6 dBm (slopes 0.991 and 3.010, spread 0.23 dB over the
-four levels, ``make iip3`` at tt on the tree of commit 93dc58f). This is a model figure. The tanh law fixes the
+The fit's errors at tt are 0.0066 rms on complex S11 from 2.5 to 5.5 GHz, 0.14 dB rms
+on the S21 shape from 2 to 7 GHz and 0.17 dB rms on the gain up to 3 dB of
+compression. With tones at 3.99 and 4.01 GHz and -35 to -20 dBm each, the model's
+input IP3 is 2.6 dBm (slopes 0.991 and 2.990, spread 0.07 dB over the four levels,
+``make iip3`` at tt on the tree of commit 53a1cf2). This is a model figure. The tanh law fixes the
 ratio of IP3 to the 1 dB point, so it says nothing about the transistors' own
 third-order behaviour.
 

@@ -888,3 +888,22 @@ signoff/tauna.toml isolation --corner tt``, tree of commit e934a7b).
 The loading bench still drives the core's pads from an ideal source, since it
 measures the capacitance that the test circuitry adds on the die, which the package
 does not change.
+
+Loopback constant on the package
+--------------------------------
+
+With K = -0.2444 dB from the old board, the loopback error on the package read
+-2.97 dB at tt, -2.56 dB at ss_hot, -2.78 dB at ss_cold and -3.30 dB at ff_cold
+(``signoff sim signoff/tauna.toml loopback`` at each corner on the tree of commit
+e934a7b), against 2 dB. The taps read the die's pads while S21 is taken at the
+package pins, and the RF wires and pads now lie between the two. K absorbs that
+difference at tt and is now 2.721 dB (``make calibrate``, its second step on the log
+of that tt run). The same runs' readings with the new K give -0.34 to 0.41 dB over
+the corners, a spread of 0.74 dB against 0.37 dB on the old board. With the source wire at 0.6 and 0.8 nH the error at
+tt reads 0.32 and -0.27 dB (``signoff sim ... loopback --corner tt --at
+lbond=0.6n,0.8n``, commit 53a1cf2).
+
+``make calibrate`` used to stop on signoff's exit status, which is not zero while
+the loopback row misses, so it could not re-derive the K that makes the row hold. It
+now leaves that status aside, and derive_k.py still refuses a log without its four
+readings.
