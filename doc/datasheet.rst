@@ -4,7 +4,7 @@ TAUNA datasheet
 TAUNA is a 3.1 to 4.9 GHz wideband low-noise amplifier IP for the receiver of a
 multiband OFDM ultra-wideband radio on IHP SG13G2. It runs from 1.14 to 1.26 V on
 sg13_lv MOS over -40 to 85 C, between a 50 ohm source and a 50 ohm load, and draws
-14.85 mW at tt (extracted, in the run named at the head of the electrical table). A loopback circuit on the same die lets a production tester measure the
+14.86 mW at tt (extracted, in the run named at the head of the electrical table). A loopback circuit on the same die lets a production tester measure the
 gain with one CW tone and a DC voltmeter.
 
 Block diagram
@@ -155,8 +155,8 @@ The gain is G = 10 log10((Vt - V0) / (Vr - V0)) + K with K = 2.721 dB
 the coupling cancel in the ratio. Each reading must be taken after vdet settles, at
 least 115 ns after the tone starts and 165 ns after the switch to the through
 setting on chip, which the slowest corners need with about 15% to spare (extracted,
-design notes). A tester's own settling is far longer. Vr - V0 reads 0.73 to 1.78 mV
-and Vt - V0 8.3 to 21.8 mV over the four corners (extracted, the run named at the
+design notes). A tester's own settling is far longer. Vr - V0 reads 1.27 to 3.26 mV
+and Vt - V0 7.8 to 19.7 mV over the four corners (extracted, the run named at the
 head of the electrical table), and down to 1.01 and 5.58 mV at fast transistors,
 85 C and 1.14 V (extracted, doc/crossings.rst).
 

@@ -312,7 +312,11 @@ this change on top of commit eed9361. The planted fault of a copied M4 finger no
 also displaces xdummy_mon, and LVS still refuses it. The monitor bench read 100.24%
 at tt before and after the change (``signoff sim signoff/tauna.toml monitor --corner
 tt --samples 0``). Magic writes no stress parameters, so the extracted netlist can't
-show what the shared diffusion gains in silicon.
+show what the shared diffusion gains in silicon. Over the 20 mismatch samples the
+monitor's lowest reading moved from 90.6% to 93.0% (the runs named in the README
+before and after), but the extracted netlist now holds other devices in another
+order, so the fixed seeds fall differently, and the move says nothing about the
+layout.
 
 Capacitance on casc
 -------------------
@@ -888,6 +892,10 @@ signoff/tauna.toml isolation --corner tt``, tree of commit e934a7b).
 The loading bench still drives the core's pads from an ideal source, since it
 measures the capacitance that the test circuitry adds on the die, which the package
 does not change.
+
+With the package and the three spread rows, ``.ci/run`` in a fresh clone of commit
+ddd2c34 with an empty HOME took 1204 s on 8 cores and ended in SIGNOFF PASS on both
+configurations.
 
 Loopback constant on the package
 --------------------------------

@@ -103,10 +103,10 @@ README_END = "<!-- end of the results table -->"
 
 
 def at_corner(entries, corner, end):
-    here = [entry for entry in entries if entry[0].split()[0] == corner]
+    here = [entry for entry in entries if entry[0].replace(",", " ").split()[0] == corner]
     if not here:
         return ""
-    values = [value for _, value in here]
+    values = [value + 0.0 for _, value in here]
     if end == "min":
         return f"{min(values):.4g}"
     if end == "max":
