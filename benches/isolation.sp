@@ -20,7 +20,8 @@ rout src_out rfout 50
 
 * SUPERPOSITION
 * det_in = T v(rfin) + L v(rfout) at the die's pads, with T and L the transfers with the other pad shorted.
-* Every voltage is taken from the die's vss, which rides on its down-bonds, since the detector's gate sees it so.
+* Every voltage is taken from the die's vss, which moves on its down-bonds, because the detector's gate
+* is referred to it.
 * Driving each port in turn gives two equations, so the path from one port through the
 * amplifier into the other port's tap drops out of both figures.
 .control

@@ -19,8 +19,7 @@ xpad_rfout rfout vss cparasitic c=80f
 xpad_src src vss cparasitic c=80f
 xbw_src src src_gnd bondwire l={lbond}
 vsense_src src_gnd 0 0 $ M1's current
-xbw_vss vss vss_gnd bondwire l={lvss}
-vsense_vss vss_gnd 0 0
+xbw_vss vss 0 bondwire l={lvss}
 
 * SUPPLY
 xbw_vdd vsup vdd bondwire l=1n

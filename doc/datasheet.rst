@@ -151,7 +151,8 @@ rfout in 50 ohm, and reads vdet three times:
 - Vt in the through setting with the tone on.
 
 The gain is G = 10 log10((Vt - V0) / (Vr - V0)) + K with K = 2.721 dB
-(tauna/calibration.toml, derived at tt on the extracted core). The detector's law and
+(tauna/calibration.toml, derived at tt on the extracted core in the package by
+``make calibrate`` on commit e934a7b). The detector's law and
 the coupling cancel in the ratio. Each reading must be taken after vdet settles, at
 least 115 ns after the tone starts and 165 ns after the switch to the through
 setting on chip, which the slowest corners need with about 15% to spare (extracted,

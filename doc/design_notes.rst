@@ -310,13 +310,22 @@ fingers of xdummy_src into one device. ``signoff run signoff/tauna_core.toml`` e
 in SIGNOFF PASS, with DRC, LVS and the planted fault passing, on the working tree of
 this change on top of commit eed9361. The planted fault of a copied M4 finger now
 also displaces xdummy_mon, and LVS still refuses it. The monitor bench read 100.24%
-at tt before and after the change (``signoff sim signoff/tauna.toml monitor --corner
+at tt on the extracted core before and after the change (``signoff sim signoff/tauna.toml monitor --corner
 tt --samples 0``). Magic writes no stress parameters, so the extracted netlist can't
 show what the shared diffusion gains in silicon. Over the 20 mismatch samples the
-monitor's lowest reading moved from 90.6% to 93.0% (the runs named in the README
-before and after), but the extracted netlist now holds other devices in another
+monitor's lowest reading moved from 90.6% to 93.0% (extracted, ``.ci/run`` on commits
+93dc58f and ddd2c34), but the extracted netlist now holds other devices in another
 order, so the fixed seeds fall differently, and the move says nothing about the
 layout.
+
+The first build of this row had 98 Via3 width errors (V3.a). Drawing.cuts snapped
+each cut's centre to the 5 nm grid, and where the drain bus's cut array was centred
+off the grid the two edges of a cut rounded different ways. It now snaps each cut's
+lower left corner and adds the exact size. Compared with the earlier GDS, nothing
+outside the amplifier moved.
+The planted fault's first lines said that LVS refuses xm4 on its size alone. The
+copied finger now also takes the place of xdummy_mon, so the lines say that LVS
+refuses it on size and on the device count.
 
 Capacitance on casc
 -------------------
@@ -761,9 +770,10 @@ that shorts it below about 100 MHz, so the DC drops stay those of the metal.
 On this board the stage as it was read S21 of 8.42 to 11.91 dB at tt, a ripple of
 3.49 dB, S11 at most -10.50 dB and S22 at most -8.61 dB (``signoff sim
 signoff/tauna.toml sparam --corner tt`` on the extracted core, working tree before
-the re-centring). The same deck at ss_hot, in a scratch script (not kept) that edits
-the deck signoff writes, read S21 from 7.86 dB, S11 -9.81 dB and S22 -8.16 dB. With
-vss on one down-bond, K fell to 0.94 at tt and 0.84 at ff_cold, both near 2.4 GHz.
+the re-centring). The same extracted deck at ss_hot, in a scratch script (not kept) that
+edits the deck signoff writes, read S21 from 7.86 dB, S11 -9.81 dB and S22 -8.16 dB. With
+vss on one down-bond, K fell to 0.94 at tt and 0.84 at ff_cold, both near 2.4 GHz
+(same script, extracted).
 On the schematic at tt, S21 peaked near 3.2 GHz and fell by 3 dB to 4.9 GHz, while S11
 was still lowest near 4 GHz.
 
@@ -865,8 +875,8 @@ At lbond 0.6 nH S21 is 0.5 dB higher and S11 1 dB lower at every corner. K has i
 lowest value at the sweep's upper end (20 GHz) at every corner. A scratch sweep to
 60 GHz on the earlier extraction with the new values typed in read K of at least
 1.12 at tt and ff_cold, with either vss return, although the lumped wires mean little
-there. The noise figure at most is 2.16 dB (ss_hot) and 1.56 dB at 4 GHz and tt
-(``signoff sim signoff/tauna.toml noise`` at each corner on the working tree of
+there. The noise figure, extracted, is at most 2.16 dB (ss_hot) and 1.56 dB at 4 GHz and
+tt (``signoff sim signoff/tauna.toml noise`` at each corner on the working tree of
 commit e934a7b).
 
 Rload into the rfout column
@@ -886,7 +896,7 @@ its first run read 26.5 dB for the idle through tap and 13.6 dB for the idle ref
 tap at tt, against 45 dB. The voltages were taken from the board's ground, while the
 die's vss now moves with the current in its down-bonds, and the detector's gate sees
 det_in against vss. With every voltage of the solve taken from the die's vss the
-bench reads 69.2 and 54.7 dB, with transfers of 0.749 for both taps (``signoff sim
+extracted core reads 69.2 and 54.7 dB, with transfers of 0.749 for both taps (``signoff sim
 signoff/tauna.toml isolation --corner tt``, tree of commit e934a7b).
 
 The loading bench still drives the core's pads from an ideal source, since it
@@ -900,7 +910,8 @@ configurations.
 Loopback constant on the package
 --------------------------------
 
-With K = -0.2444 dB from the old board, the loopback error on the package read
+With K = -0.2444 dB from the old board, the loopback error of the extracted core on
+the package read
 -2.97 dB at tt, -2.56 dB at ss_hot, -2.78 dB at ss_cold and -3.30 dB at ff_cold
 (``signoff sim signoff/tauna.toml loopback`` at each corner on the tree of commit
 e934a7b), against 2 dB. The taps read the die's pads while S21 is taken at the

@@ -80,7 +80,7 @@ From .ci/run in a fresh clone of commit ddd2c34 with an empty HOME (signoff run 
 Both configurations end in SIGNOFF PASS in that run, with the open item of
 `signoff/pending` listed. The drawn core's own configuration (DRC, LVS, the core bench
 on the extracted core and the planted layout fault) passes in the same run. Over the
-20 fixed-seed mismatch samples at tt, M1 carries at most 12.89 mA, the loopback error
+20 fixed-seed mismatch samples at tt (extracted, same run), M1 carries at most 12.89 mA, the loopback error
 spans -0.09 to 0.08 dB with a sigma of 0.038 dB, and the monitor reads 93.0 to 105.2%
 with a sigma of 3.2%. The stretch rows for S22 (-10 dB) and S21 ripple (1 dB) are
 missed at every corner and stay printed. K = 2.721 dB was derived from the tt
