@@ -8,7 +8,8 @@ BENCHES := sparam noise stability model power function function_open monitor iso
 include mk/decoder.mk
 include mk/layout.mk
 
-.PHONY: all deps netlists gmid typical calibrate crossings check test layout-rules signoff datasheet logic flow iip3 clean
+.PHONY: all deps netlists gmid typical calibrate crossings check test layout-rules signoff datasheet logic flow iip3 iip3-fit \
+	iip3-transistors clean
 
 all: deps netlists layout gmid typical
 
@@ -21,10 +22,16 @@ build/tauna.osdi: models/tauna.va
 	mkdir -p build
 	openvaf $< -o $@
 
-# Two-tone IIP3 of the model fitted at tt on the extracted core, outside CI
-iip3: netlists layout
+# Two-tone IIP3 at tt, outside CI: of the model fitted on the extracted core, and of that
+# extracted core's transistors themselves (the netlist and header the model bench used)
+iip3-fit: netlists layout
 	signoff sim signoff/tauna.toml model --corner tt --samples 0 --out build/iip3/fit
-	$(PYTHON) scripts/iip3.py --card build/iip3/fit/spec/model/tt/tauna_fit.model --out build/iip3
+
+iip3: iip3-fit
+	$(PYTHON) scripts/iip3.py --card build/iip3/fit/spec/model/tt/tauna_fit.model --out build/iip3/model
+
+iip3-transistors: iip3-fit
+	$(PYTHON) scripts/iip3.py --transistors build/iip3/fit/spec/model/tt --out build/iip3/transistors
 
 gmid: build/gmid/sg13_lv_nmos_tt.csv
 
@@ -84,7 +91,7 @@ signoff: netlists layout
 	  wait -n -p ended; rc=$$?; [ $$rc -eq 0 ] || status=1; \
 	  cat $${logs[$$ended]}; echo; unset "logs[$$ended]"; \
 	done; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	echo "Open items (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; exit $$status
 
 check: deps netlists layout test layout-rules signoff
 

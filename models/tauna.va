@@ -12,7 +12,8 @@ electrical second_l, second_c;         // second band-pass section
 // GAIN AND COMPRESSION
 parameter real gain_db = 10.0;                        // S21 at f_ref with 50 ohm terminations
 parameter real f_ref = 4e9 from (0:inf);
-parameter real v_sat = 0.5 from (0:inf);              // tanh limit of the amplitude at a 50 ohm load
+parameter real v_sat = 0.5 from (0:inf);              // limit of the amplitude at a 50 ohm load
+parameter real knee = 0 from [0:1.0/3);               // 0 is tanh; 1/3 would cancel the cubic term
 
 // INPUT NETWORK
 parameter real c_series = 1.35e-12 from (0:inf);
@@ -29,10 +30,11 @@ parameter real q_second = 1.0 from (0:inf);
 
 // NOISE AND PORTS
 parameter real noise_voltage = 0.3e-9 from [0:inf);   // V/sqrt(Hz), in series with the port voltage
+parameter real noise_current = 5e-12 from [0:inf);    // A/sqrt(Hz), into the port, not correlated
 parameter real z_ref = 50 from (0:inf);
 parameter real r_out = 50 from (0:inf);
 
-real w_ref, x_gate, g_gate, b_tee, r_tee, x_in, match, shape_first, shape_second, scale, linear;
+real w_ref, x_gate, g_gate, b_tee, r_tee, x_in, match, shape_first, shape_second, scale, linear, u;
 
 analog begin
     // Gain at f_ref less the input match and both sections there, so that gain_db is the model's own S21
@@ -56,7 +58,10 @@ analog begin
     I(gate_c, gnd) <+ V(gate_c, gnd) / r_gate;
 
     // INPUT-REFERRED NOISE
-    V(drive, gnd) <+ V(rfin, gnd) + white_noise(noise_voltage * noise_voltage, "input");
+    // From a 50 ohm source the current adds in^2 Z0 / 4kT0 to F - 1 at every frequency, and the
+    // voltage adds vn^2 / (kT0 Z0 |1 + S11|^2), which follows the input match across the band.
+    I(rfin, gnd) <+ white_noise(noise_current * noise_current, "input_current");
+    V(drive, gnd) <+ V(rfin, gnd) + white_noise(noise_voltage * noise_voltage, "input_voltage");
 
     // BAND-PASS SECTIONS
     // Series resonators of 1 ohm, each read across its resistor, so each peaks at unity
@@ -70,9 +75,11 @@ analog begin
     I(second_c, gnd) <+ V(second_c, gnd);
 
     // OUTPUT
-    // linear is the small-signal amplitude at a 50 ohm load. The source behind r_out is twice the limited value.
+    // linear is the small-signal amplitude at a 50 ohm load, and the law is v_sat tanh(u + knee u^3)
+    // of u = linear / v_sat. The source behind r_out is twice the limited value.
     linear = scale * V(second_c, gnd);
-    I(rfout, gnd) <+ (V(rfout, gnd) - 2 * v_sat * tanh(linear / v_sat)) / r_out;
+    u = linear / v_sat;
+    I(rfout, gnd) <+ (V(rfout, gnd) - 2 * v_sat * tanh(u + knee * u * u * u)) / r_out;
 end
 
 endmodule

@@ -565,7 +565,7 @@ def amplifier(d, devices, x, y):
     # The kit's head strip is 0.3 um of Metal1, so the load current leaves the head over its whole width.
     d.rect("M1", low[0], low[1] - 2, low[2], low[3])
     d.via("M1", "M4", low[0], low[1] - 2, low[2], low[1] - 0.2)
-    d.label("M4", "peak", shunt_top[2] + 2, low[1] - 1)
+    d.label("M4", "peak", (low[0] + low[2]) / 2, low[1] - 1)  # on the via, whatever Rshunt's width
     d.rect("M1", high[0], high[1], high[2], high[3] + 2.5)
     d.via("M1", "TM1", high[0], high[3], high[2], high[3] + 2.5)
 

@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -7,12 +8,17 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-OSDI = ROOT / "build" / "tauna.osdi"
+sys.path.insert(0, str(ROOT))
 
-TONES = (3.99e9, 4.01e9)
+from tauna.model_bench import BenchError, defined_subcircuits, expand, with_model, without_control  # noqa: E402
+
+OSDI = ROOT / "build" / "tauna.osdi"
+DECK = ROOT / "benches" / "two_tone.sp"
+
+TONES = (3.95e9, 4.05e9)
 PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
-SETTLE = 10e-9
-WINDOW = 100e-9  # a whole number of periods of every tone and product, 10 MHz apart
+SETTLE = 10e-9   # the input and output networks ring down in a few ns from the operating point
+WINDOW = 20e-9   # two periods of the 100 MHz spacing, so a whole number of every tone and product
 STEP = 2e-12
 Z0 = 50.0
 FUNDAMENTAL_SLOPE = (0.9, 1.1)
@@ -23,33 +29,62 @@ class TwoToneError(RuntimeError):
     pass
 
 
-def deck(card, levels):
-    runs = []
-    for index, level in enumerate(levels):
-        amplitude = math.sqrt(8 * Z0 * 1e-3 * 10 ** (level / 10))
-        runs += [f"alterparam amplitude = {amplitude:.9g}", "reset", f"tran {STEP:g} {SETTLE + WINDOW:g} 0 {STEP:g}",
-                 "linearize v(rfout)", f"wrdata level_{index}.txt v(rfout)"]
-    control = "\n".join(runs)
-    return f"""TAUNA two-tone test of the fitted model
-.control
-pre_osdi {OSDI}
-.endc
-{card}
-.options reltol=1e-6 abstol=1e-15 vntol=1e-12
-.param amplitude=1m
+def amplitude(level):
+    return math.sqrt(8 * Z0 * 1e-3 * 10 ** (level / 10))
 
-* Each tone's open-circuit peak is sqrt(8 * 50 * P) behind 50 ohm
-btone tone 0 v = {{amplitude}} * (sin(2 * pi * {TONES[0]:g} * time) + sin(2 * pi * {TONES[1]:g} * time))
-rsrc tone rfin 50
-nlna rfin rfout 0 tauna_fit
-rload rfout 0 50
 
-.control
-set num_threads=1
-{control}
-.endc
-.end
-"""
+def control(index, level):
+    return "\n".join([".control", "set num_threads=1", f"alterparam amplitude = {amplitude(level):.9g}", "reset",
+                      f"tran {STEP:g} {SETTLE + WINDOW:g} 0 {STEP:g}", "linearize v(rfout)",
+                      f"wrdata level_{index}.txt v(rfout)", ".endc"])
+
+
+def model_decks(card, levels):
+    """One deck per level with the fitted model between the two-tone bench's ports."""
+    body = with_model(without_control(DECK.read_text().splitlines()[1:]), DECK.name)
+    body = [line for line in body if line.strip().lower() != ".end"]
+    return [("\n".join(["TAUNA two-tone test of the fitted model", ".control", f"pre_osdi {OSDI}", ".endc", card,
+                         ".options reltol=1e-6 abstol=1e-15 vntol=1e-12",
+                         ".param vdd=1.2  $ the bench's supply, which the model does not draw from", *body, control(index, level), ".end", ""]))
+            for index, level in enumerate(levels)]
+
+
+def transistor_decks(folder, levels):
+    """One deck per level on the netlist and header that the model bench used at its corner."""
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    for path in (header, netlist):
+        if not path.is_file():
+            raise TwoToneError(f"{path} is missing; run the model bench into that folder first")
+    osdi = sorted(Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise TwoToneError("no OSDI models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+    try:
+        body = expand(DECK, defined_subcircuits(netlist))
+    except BenchError as error:
+        raise TwoToneError(str(error)) from None
+    load = [".control", *(f"pre_osdi {path}" for path in osdi), ".endc"]
+    return [("\n".join(["TAUNA two-tone test of the transistors", *load, f".include {header}", f".include {netlist}",
+                         ".options reltol=1e-5", *body, control(index, level), ".end", ""]))
+            for index, level in enumerate(levels)]
+
+
+def run_decks(decks, out):
+    """Runs the decks side by side, one thread each, and fails on any error in their logs."""
+    processes = []
+    for index, text in enumerate(decks):
+        (out / f"level_{index}.sp").write_text(text)
+        log = open(out / f"level_{index}.log", "w")
+        processes.append((subprocess.Popen(["ngspice", "-b", f"level_{index}.sp"], cwd=out, stdout=log,
+                                           stderr=subprocess.STDOUT), log, out / f"level_{index}.log"))
+    failures = []
+    for process, log, path in processes:
+        code = process.wait()
+        log.close()
+        text = path.read_text().lower()
+        if code != 0 or "error" in text or "timestep too small" in text or "aborted" in text:
+            failures.append(f"{path.name} (code {code})")
+    if failures:
+        raise TwoToneError(f"ngspice failed on {', '.join(failures)}, see {out}")
 
 
 def tone_dbm(time, voltage, frequency):
@@ -77,35 +112,35 @@ def slope(levels, values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Two-tone IIP3 of the fitted TAUNA model at 3.99 and 4.01 GHz.")
-    parser.add_argument("--card", type=Path, required=True, help="the .model line that the model bench wrote")
+    parser = argparse.ArgumentParser(description="Two-tone IIP3 at 3.95 and 4.05 GHz, of the fitted TAUNA model "
+                                                 "or of the transistors the model bench simulated.")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--card", type=Path, help="the .model line that the model bench wrote")
+    source.add_argument("--transistors", type=Path,
+                        help="a model bench corner folder, whose header.spice and cells.spice are simulated")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "iip3")
-    parser.add_argument("--levels", type=float, nargs="+", default=[-35, -30, -25, -20],
+    parser.add_argument("--levels", type=float, nargs="+", default=[-30, -25, -20],
                         help="available power of each tone in dBm")
     arguments = parser.parse_args(argv)
 
     try:
-        if not OSDI.is_file():
-            raise TwoToneError(f"{OSDI} is missing; build it with make build/tauna.osdi")
-        try:
-            card = arguments.card.read_text().strip()
-        except OSError as error:
-            raise TwoToneError(f"{arguments.card}: cannot read ({error.strerror})") from None
-        if not card.startswith(".model tauna_fit tauna "):
-            raise TwoToneError(f"{arguments.card}: not a .model line of tauna_fit")
         levels = sorted(arguments.levels)
         if len(levels) < 3:
             raise TwoToneError("at least three levels are needed to check the slopes")
-
+        if arguments.card:
+            if not OSDI.is_file():
+                raise TwoToneError(f"{OSDI} is missing; build it with make build/tauna.osdi")
+            try:
+                card = arguments.card.read_text().strip()
+            except OSError as error:
+                raise TwoToneError(f"{arguments.card}: cannot read ({error.strerror})") from None
+            if not card.startswith(".model tauna_fit tauna "):
+                raise TwoToneError(f"{arguments.card}: not a .model line of tauna_fit")
+            decks = model_decks(card, levels)
+        else:
+            decks = transistor_decks(arguments.transistors.resolve(), levels)
         arguments.out.mkdir(parents=True, exist_ok=True)
-        (arguments.out / "iip3.sp").write_text(deck(card, levels))
-        log = arguments.out / "iip3.log"
-        with open(log, "w") as output:
-            code = subprocess.run(["ngspice", "-b", "iip3.sp"], cwd=arguments.out, stdout=output,
-                                  stderr=subprocess.STDOUT).returncode
-        text = log.read_text()
-        if code != 0 or "error" in text.lower():
-            raise TwoToneError(f"ngspice failed (code {code}), see {log}")
+        run_decks(decks, arguments.out)
 
         fundamentals, products = [], []
         for index, level in enumerate(levels):

@@ -8,7 +8,9 @@ import time
 from pathlib import Path
 
 from tauna.compression import CompressionError, compression_point
-from tauna.model_fit import F_REF, FitError, fit_model, read_figure, read_sparameters, read_sweep
+import numpy as np
+
+from tauna.model_fit import F_REF, FitError, fit_model, read_figure, read_noise_band, read_sparameters, read_sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -22,6 +24,8 @@ CONTROL = re.compile(r"^\s*\.control\b", re.IGNORECASE)
 ENDC = re.compile(r"^\s*\.endc\b", re.IGNORECASE)
 END = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
 BOARD = re.compile(r"^\s*x\S*\s+(\S+)\s+(\S+)\s.*\bboard\s*$", re.IGNORECASE)
+NOISE_TABLE = re.compile(r"^(\s*wrdata\s+)noise_band\.txt\b", re.IGNORECASE)
+BAND = (3.1e9, 4.9e9)
 FAILURE = re.compile(r"^\s*error\b|\bmeas\w*\b.*\bfailed|timestep too small|aborted", re.IGNORECASE)
 
 # Same grid for the transistors and the model, 50 MHz steps so that 4 GHz is a point
@@ -115,6 +119,24 @@ def with_model(lines, source):
     return result
 
 
+def with_noise_table(lines, table, source):
+    """The noise bench's lines with its band table written under the name given."""
+    result = [NOISE_TABLE.sub(rf"\g<1>{table}", line) for line in lines]
+    if sum(line != old for line, old in zip(result, lines)) != 1:
+        raise BenchError(f"{source}: expected one wrdata of noise_band.txt")
+    return result
+
+
+def in_band(freq):
+    return (freq >= BAND[0] - 1) & (freq <= BAND[1] + 1)
+
+
+def largest(difference):
+    """The difference of largest size, with its sign."""
+    difference = np.asarray(difference)
+    return float(difference[np.argmax(np.abs(difference))])
+
+
 def transistor_deck(title, header, netlist, body):
     return "\n".join([title, f".include {header}", f".include {netlist}", *body, ".end", ""])
 
@@ -197,7 +219,7 @@ def model_bench(folder, header, netlist):
     # TRANSISTORS
     sweep = expand(BENCHES / "compression.sp", replaced)
     sparam = without_control(expand(BENCHES / "sparam.sp", replaced))
-    noise = expand(BENCHES / "noise.sp", replaced)
+    noise = with_noise_table(expand(BENCHES / "noise.sp", replaced), "transistor_noise.txt", "noise.sp")
     decks = [
         write(folder, "transistor_sweep.sp", transistor_deck("TAUNA transistor power sweep at 4 GHz",
                                                               header, netlist, sweep)),
@@ -213,16 +235,17 @@ def model_bench(folder, header, netlist):
     freq, s11, s21 = read_sparameters(read(folder / "transistor_sparam.txt"), "transistor_sparam.txt")
     s21_transistors = read_figure(logs["transistor_sparam.sp"], "s21_4g_db", "transistor_sparam.log")
     nf_transistors = read_figure(logs["transistor_noise.sp"], "nf_4ghz_db", "transistor_noise.log")
+    noise_freq, nf_band = read_noise_band(read(folder / "transistor_noise.txt"), "transistor_noise.txt")
 
     # FIT
-    fit = fit_model(points, freq, s11, s21, nf_transistors)
+    fit = fit_model(points, freq, s11, s21, noise_freq, nf_band)
     card = fit.model_card(MODEL_NAME)
     write(folder, f"{MODEL_NAME}.model", card + "\n")
 
     # MODEL
     compression_lines = bench_lines("compression.sp")
     sparam_lines = without_control(bench_lines("sparam.sp"))
-    noise_lines = bench_lines("noise.sp")
+    noise_lines = with_noise_table(bench_lines("noise.sp"), "model_noise.txt", "noise.sp")
     decks = [
         write(folder, "model_sweep.sp", model_deck(
             "TAUNA model power sweep at 4 GHz", header, card,
@@ -243,16 +266,34 @@ def model_bench(folder, header, netlist):
     s21_model = read_figure(logs["model_sparam.sp"], "s21_4g_db", "model_sparam.log")
     nf_model = read_figure(logs["model_noise.sp"], "nf_4ghz_db", "model_noise.log")
 
+    # WHERE THE MODEL WAS NOT FORCED TO AGREE
+    model_freq, _, model_s21 = read_sparameters(read(folder / "model_sparam.txt"), "model_sparam.txt")
+    model_noise_freq, nf_model_band = read_noise_band(read(folder / "model_noise.txt"), "model_noise.txt")
+    if not (np.array_equal(model_freq, freq) and np.array_equal(model_noise_freq, noise_freq)):
+        raise BenchError("the model's frequency grids differ from the transistors'")
+    band = in_band(freq)
+    s21_db = 20 * np.log10(np.abs(s21[band]))
+    s21_model_db = 20 * np.log10(np.abs(model_s21[band]))
+
     return {
         "ip1db_dbm": ip1db_model,
         "s21_error_db": s21_model - s21_transistors,
         "ip1db_transistors_dbm": fit.ip1db_dbm,
+        "ip1db_error_db": ip1db_model - fit.ip1db_dbm,
+        "s21_band_error_db": largest(s21_model_db - s21_db),
+        "nf_band_error_db": largest(nf_model_band - nf_band),
+        "s21_min_db": float(s21_model_db.min()),
+        "s21_transistors_min_db": float(s21_db.min()),
+        "nf_max_db": float(nf_model_band.max()),
+        "nf_transistors_max_db": float(nf_band.max()),
+        "law_ip1db_dbm": fit.law_ip1db_dbm,
         "s21_transistors_4g_db": s21_transistors,
         "s21_model_4g_db": s21_model,
         "nf_transistors_4g_db": nf_transistors,
         "nf_model_4g_db": nf_model,
         "gain_db": fit.gain_db,
         "v_sat_v": fit.v_sat,
+        "knee": fit.knee,
         "c_series_pf": fit.c_series * 1e12,
         "l_shunt_nh": fit.l_shunt * 1e9,
         "l_gate_nh": fit.l_gate * 1e9,
@@ -263,16 +304,18 @@ def model_bench(folder, header, netlist):
         "f_second_ghz": fit.f_second * 1e-9,
         "q_second": fit.q_second,
         "noise_voltage_nv": fit.noise_voltage * 1e9,
+        "noise_current_pa": fit.noise_current * 1e12,
         "input_fit_error": fit.input_error,
         "shape_fit_error_db": fit.shape_error_db,
         "compression_fit_error_db": fit.compression_error_db,
+        "noise_fit_error_db": fit.noise_error_db,
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description=f"Fits the TAUNA Verilog-A model to the transistors at the signoff corner and "
-                    f"compares the two at {F_REF / 1e9:g} GHz.")
+                    f"compares the two at {F_REF / 1e9:g} GHz and across 3.1 to 4.9 GHz.")
     parser.parse_args(argv)
     try:
         env = environment()
