@@ -201,13 +201,24 @@ Model
 
 models/tauna.va is a two-port Verilog-A model for system simulation, compiled by
 OpenVAF (``make build/tauna.osdi``). It holds the input match as a series C, a shunt
-L and a series RLC gate branch, the gain at 4 GHz with two band-pass sections for the
-response near the band, a tanh compression at the output, and one input-referred
-noise voltage. The output is a 50 ohm source, so S22 is not modelled. The model
-bench fits it at each corner from the extracted core's power sweep, S-parameters and
-noise, and the gain comes from the small-signal end of the power sweep, not from the
-S21 that the model is then compared with. The fit at tt (``make iip3`` on the tree of
-commit 53a1cf2, its first step):
+L and a series RLC gate branch; the gain at 4 GHz with two band-pass sections for the
+response near the band; a compressive law at the output, v_sat tanh(u + knee u^3) of
+the small-signal amplitude u at the load over v_sat; and an input-referred noise
+voltage in series with the port voltage and an uncorrelated noise current into the
+port. The output is a 50 ohm source with no path back to the input, so S22 and S12
+are not modelled, and the law is memoryless, so the model has no AM-PM.
+
+The model bench fits it at each corner from the extracted core's power sweep at
+4 GHz, its S-parameters from 2 to 7 GHz and its .noise from 3.1 to 4.9 GHz. gain_db
+comes from the small-signal end of the power sweep, not from the S21 that the model
+is then compared with. v_sat and knee are fitted by least squares over every sweep
+point compressed by up to about 3 dB, not forced through the transistors' 1 dB
+point, and the noise voltage and current by least squares on the noise figure across
+the band. The model's own runs are then set against the transistors' where the fit
+did not force them to agree: its 1 dB point (within 1 dB), its S21 across the band
+(within 0.5 dB) and its noise figure across the band (within 0.3 dB), own rows at
+every corner in the table above. The fit at tt (``make iip3`` on the tree of commit
+2e8494c, its first step):
 
 .. list-table::
    :header-rows: 1
@@ -216,11 +227,11 @@ commit 53a1cf2, its first step):
      - Value
      - Meaning
    * - gain_db
-     - 10.665
+     - 10.664
      - S21 at 4 GHz
-   * - v_sat
-     - 0.720 V
-     - tanh limit of the output amplitude into 50 ohm
+   * - v_sat, knee
+     - 0.542 V, 0.212
+     - limit of the output amplitude into 50 ohm, and the knee of the law
    * - c_series, l_shunt
      - 1.084 pF, 5.098 nH
      - input network
@@ -233,17 +244,40 @@ commit 53a1cf2, its first step):
    * - f_second, q_second
      - 5.124 GHz, 1.25
      - second band-pass section
-   * - noise_voltage
-     - 0.309 nV/rtHz
+   * - noise_voltage, noise_current
+     - 0.126 nV/rtHz, 11.0 pA/rtHz
      - input-referred noise
 
 The fit's errors at tt are 0.0066 rms on complex S11 from 2.5 to 5.5 GHz, 0.14 dB rms
-on the S21 shape from 2 to 7 GHz and 0.17 dB rms on the gain up to 3 dB of
-compression. With tones at 3.99 and 4.01 GHz and -35 to -20 dBm each, the model's
-input IP3 is 2.6 dBm (slopes 0.991 and 2.990, spread 0.07 dB over the four levels,
-``make iip3`` at tt on the tree of commit 53a1cf2). This is a model figure. The tanh law fixes the
-ratio of IP3 to the 1 dB point, so it says nothing about the transistors' own
-third-order behaviour.
+on the S21 shape from 2 to 7 GHz, 0.019 dB rms on the output power up to about 3 dB
+of compression and at most 0.09 dB on the noise figure from 3.1 to 4.9 GHz. The
+model's 1 dB point is -6.33 dBm against the transistors' -6.43 dBm.
+
+Third-order intercept at tt, with tones at 3.95 and 4.05 GHz and -30, -25 and
+-20 dBm each, read from the spectrum of the output:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Command
+     - Input IP3 (dBm)
+     - Over the three levels (dBm)
+     - Slopes
+   * - model, fitted on the extracted core
+     - ``make iip3``
+     - 4.19
+     - 4.35 to 3.97
+     - 0.991, 3.067
+   * - transistors, extracted core
+     - ``make iip3-transistors``
+     - 4.84
+     - 5.15 to 4.39
+     - 0.992, 3.143
+
+Both on the tree of commit 2e8494c; the transistors' run uses the header and netlist
+of the model bench's tt run that the model was fitted in. The model's IP3 is 0.65 dB
+below the transistors'. Neither is part of CI.
 
 Layout
 ------

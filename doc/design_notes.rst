@@ -752,8 +752,37 @@ knee while keeping its gain. With Rload or M2 retyped, the small-signal gain has
 already fallen by as many dB as the compression point before the knee comes that
 close. With Rshunt retyped, the 50 ohm port sets most of the load's real part, so the
 gain rises by 1.7 dB at most and ip1db falls by about as much. The three kinds of slip, 17 values in all, reach -9.41 dBm
-at best (Rload l=3u), 12.6 dB short of the limit, and the fault stays on the pending
-list with these records.
+at best (Rload l=3u), 12.6 dB short of the limit.
+
+Starving M1 is the other way to bring the compression point down, since the stage
+compresses near its bias current. M3, the mirror's reference, was typed 10 and 30
+times too wide (xm3 w=67.2u and w=201.6u), and the power and model benches ran at tt
+on the schematic (``signoff sim signoff/tauna.toml power model --corner tt
+--samples 0 --schematic`` on patched copies of the tree of commit 2e8494c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - xm3 w
+     - M1 current (mA)
+     - Gain at -30 dBm (dB)
+     - Gain at 0 dBm (dB)
+   * - 67.2u (10 times)
+     - 0.73
+     - 1.06
+     - 5.00
+   * - 201.6u (30 times)
+     - 0.154
+     - -10.67
+     - 4.27
+
+The starved stage expands instead of compressing: the tone's own rectification
+lifts M1's mean current, by 3.94 and 14.94 dB of gain at 0 dBm, and the model bench
+stops with "the sweep never compresses by 1 dB", as it must. The design review
+(third round, P6) records an earlier pair of such runs with 1.44 and 0.56 mA and
++1.9 and +6.3 dB. No slip moves the model's ip1db_dbm to the limit, so the circuit
+fault that must move a model figure is a load slip that the refitted model follows,
+caught by the model's own S21 (the model against the transistors, below).
 
 The stage in its package
 ------------------------
@@ -926,3 +955,111 @@ lbond=0.6n,0.8n``, commit 53a1cf2).
 the loopback row misses, so it could not re-derive the K that makes the row hold. It
 now leaves that status aside, and derive_k.py still refuses a log without its four
 readings.
+
+The model against the transistors
+---------------------------------
+
+Until commit 2e8494c the model bench bisected v_sat until the tanh law's 1 dB point
+equalled the transistors', took gain_db from the sweep's lowest point and scaled
+the model so that its S21 at 4 GHz was gain_db, so its rows agreed with the
+transistors by construction. The law is now fitted by least squares over every
+sweep point compressed by up to 3.5 dB, and the model's 1 dB point, its S21 across
+the band and its noise figure across the band are read from the compiled model's
+own runs and set against the transistors' as own rows. Three failures came out of
+that.
+
+- tanh alone could not follow the sweep. On the extracted core's sweep at tt (the
+  model bench of ``make iip3`` on the tree of commit 53a1cf2, refitted in a scratch
+  script, not kept, that called the fit functions), the least-squares tanh missed by
+  0.12 dB rms and by 0.2 dB near 1 dB of compression, and its 1 dB point came out at
+  -7.11 dBm against the transistors' -6.43 dBm. The stage holds its gain longer and
+  then bends harder than tanh. The law is now v_sat tanh(u + knee u^3) with u the
+  small-signal amplitude at the load over v_sat. knee = 0 is tanh, and knee is held
+  below 1/3, where the cubic term would vanish and the law would expand at small
+  signals. On the same sweep it fits to 0.019 dB rms with knee 0.21, and its 1 dB
+  point is -6.34 dBm. A Rapp amplifier of smoothness 3 bends harder than the law
+  can, and its 1 dB point comes out 0.4 to 0.6 dB low; tests/test_model_fit.py keeps
+  that case as a listed miss.
+- One noise voltage could not follow the noise figure across the band. In series
+  with the port voltage it adds vn^2 / (k T0 Z0 |1 + S11|^2) to F - 1, which follows
+  the input match, so the model's figure rose from 1.19 dB at 3.1 GHz to 1.85 dB at
+  4.9 GHz while the transistors' .noise is U-shaped, 1.63 dB at 3.1 GHz, 1.56 dB near
+  3.7 GHz and 1.75 dB at 4.9 GHz: 0.44 dB apart at 3.1 GHz (the model and transistor
+  noise decks of the same tt run, the transistor deck run again by hand because both
+  decks wrote the same noise_band.txt). The model now holds a noise voltage and an
+  uncorrelated noise current into the port, as the architecture's Model section
+  describes. From a 50 ohm source the current adds in^2 Z0 / (4 k T0) at every
+  frequency, and both are fitted by least squares, neither negative, to the
+  transistors' figure from 3.1 to 4.9 GHz. Each noise deck now writes a table of its
+  own name.
+- Under the Rshunt slip the band shape ran away. With the slip planted in a copy of
+  commit 332084c, the fit at tt put the first band-pass section at 1.22 GHz with a Q
+  of 1.1e56: far from the fitted window a section of any Q only tilts the response in
+  dB, so nothing held the Q, and the compiled model would have held a resonator of
+  1e-66 F. The centres are now held between 1 and 15 GHz and the Qs between 0.2 and
+  10. Under the slip the first section sits at those bounds (1 GHz, Q 10) at every
+  corner and the model still follows the transistors' S21 within 0.27 dB in band.
+
+The drawing script placed the peak pin label just right of Rshunt's upper head,
+which for the 20 um slip landed off the via that carries the net, and LVS of the
+slipped copy refused the port peak. The label now sits on the centre of that via;
+the slipped copy then passed DRC and LVS (``signoff run signoff/tauna_core.toml
+--only lvs,drc``), as did the design.
+
+The own rows at each corner (``signoff sim signoff/tauna.toml model --samples 0 -j 4``
+on the working tree that became commit 2e8494c, extracted core; differences are the
+model's less the transistors'):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model ip1db (dBm)
+     - Transistors' ip1db (dBm)
+     - S21 in band, largest difference (dB)
+     - Noise figure in band, largest difference (dB)
+     - Model's lowest S21 in band (dB)
+   * - tt
+     - -6.33
+     - -6.43
+     - -0.21
+     - -0.09
+     - 9.26
+   * - ss_hot
+     - -6.84
+     - -6.88
+     - -0.14
+     - -0.12
+     - 8.82
+   * - ss_cold
+     - -7.25
+     - -7.27
+     - -0.22
+     - -0.08
+     - 9.42
+   * - ff_cold
+     - -6.49
+     - -6.65
+     - -0.25
+     - -0.07
+     - 9.46
+
+With tests/faults/rshunt_width_slip.patch applied to a copy of the same tree (the
+same command), the model's lowest S21 in band read 2.17 dB at tt, 2.15 dB at ss_hot,
+2.51 dB at ss_cold and 1.89 dB at ff_cold, against 2.26, 2.18, 2.77 and 1.99 dB from
+the transistors, so the row model_s21_min fails at every corner while the model
+still follows the slipped stage (its 1 dB point within 0.03 dB, S21 within 0.27 dB
+and noise within 0.24 dB of the transistors'). Each corner's model bench took 82 to
+137 s, and the fault's run adds the four corners side by side to CI.
+
+The two-tone of the transistors (``make iip3-transistors`` on the tree of commit
+2e8494c: tones at 3.95 and 4.05 GHz, -30, -25 and -20 dBm each, on the extracted core
+at tt with the header and netlist of the model bench's own tt run) reads an input IP3
+of 4.84 dBm, 5.15, 4.97 and 4.39 dBm at the three levels, with a product slope of
+3.14. The model fitted in the same run (``make iip3``, same tones and levels) reads
+4.19 dBm, 4.35 to 3.97 dBm, with a slope of 3.07, so the model's IP3 is 0.65 dB
+below the transistors'. The knee term is what brings them this close: the tanh law
+fitted by least squares had a cubic term about twice as large, and the earlier tanh
+forced through the 1 dB point read 2.6 dBm. Both extrapolations lean a little with
+level, the transistors' more, since the products at -20 dBm already hold fifth-order
+parts.

@@ -249,9 +249,9 @@ The drawn core in its package
 Once every row met on the extracted core, the circuits, benches, layout script,
 model fit and documents were read again, and the extracted core was run on variants
 of the benches' board that differ only in the package (sparam and stability at tt,
-ss_hot and ff_cold). P5 and P6 concern the model and the headroom fault, which are
-still open (signoff/pending). Figures in the failing cases are extracted, on the
-stage as it was before the fixes.
+ss_hot and ff_cold). P5 and P6 concern the model and the planted fault that moves a
+model figure. Figures in the failing cases are extracted, on the stage as it was
+before the fixes, unless marked.
 
 .. list-table::
    :header-rows: 1
@@ -301,6 +301,35 @@ stage as it was before the fixes.
        inductor across the loss shorts it below about 100 MHz, so DC sees only the
        metal.
      - The stability and sparam rows on the package (models/bondwire.spice).
+   * - P5
+     - serious
+     - The model's rows agreed with the transistors by construction: v_sat was
+       bisected until the tanh law's 1 dB point equalled the transistors', gain_db
+       was the sweep's lowest point, and the model's scale forced its S21 at 4 GHz
+       to gain_db. Nothing compared the model off 4 GHz or away from the 1 dB point,
+       and its IIP3 followed from the tanh law alone.
+     - The law is fitted by least squares over every sweep point up to about 3 dB
+       of compression, and its 1 dB point is read back from the compiled model's
+       own sweep. The tanh law missed the sweep's shape (0.12 dB rms, 1 dB point
+       0.7 dB low at tt), so it gained a knee term, v_sat tanh(u + knee u^3). One
+       noise voltage missed the transistors' noise figure by 0.44 dB at 3.1 GHz, so
+       the model has a noise voltage and a noise current, as the architecture's
+       Model section states. A transistor two-tone at tt stands beside the model's.
+     - Own rows model_ip1db, model_s21_band and model_nf_band on the model bench at
+       every corner; ``make iip3`` and ``make iip3-transistors`` in the datasheet;
+       design notes, the model against the transistors.
+   * - P6
+     - serious
+     - No single slip moved the model's ip1db_dbm from about -7 dBm to -22 dBm:
+       seventeen slips of three kinds reached -9.41 dBm at best, and a mirror
+       reference typed 10 and 30 times too wide starves M1 into a stage that
+       expands. The stage compresses where its signal current nears its bias.
+     - The circuit fault is a load slip that the refitted model follows: Rshunt
+       typed with an extra zero in its width (w=20u, about 32 ohm across Lload),
+       in the schematic and so in the drawing. The model's own lowest S21 in band is
+       an own row of at least 8 dB.
+     - The [[fault]] entry tests/faults/rshunt_width_slip.patch with fails on
+       model_s21_min; the headroom and starvation records in the design notes.
    * - P7
      - minor
      - M4 and M3 were PCells of their own beside M1, each its own active island, so
