@@ -1050,7 +1050,10 @@ same command), the model's lowest S21 in band read 2.17 dB at tt, 2.15 dB at ss_
 the transistors, so the row model_s21_min fails at every corner while the model
 still follows the slipped stage (its 1 dB point within 0.03 dB, S21 within 0.27 dB
 and noise within 0.24 dB of the transistors'). Each corner's model bench took 82 to
-137 s, and the fault's run adds the four corners side by side to CI.
+137 s. In CI the fault's run puts the four corners side by side: the faults check of
+``.ci/run`` in a fresh clone of commit 426f281 with an empty HOME took 222 s against
+7 s before, and the whole run 1503 s on 8 cores, inside the 30 minutes, ending in
+SIGNOFF PASS on both configurations with nothing pending.
 
 The two-tone of the transistors (``make iip3-transistors`` on the tree of commit
 2e8494c: tones at 3.95 and 4.05 GHz, -30, -25 and -20 dBm each, on the extracted core
