@@ -248,10 +248,11 @@ every corner in the table above. The fit at tt (``make iip3`` on the tree of com
      - 0.126 nV/rtHz, 11.0 pA/rtHz
      - input-referred noise
 
-The fit's errors at tt are 0.0066 rms on complex S11 from 2.5 to 5.5 GHz, 0.14 dB rms
-on the S21 shape from 2 to 7 GHz, 0.019 dB rms on the output power up to about 3 dB
-of compression and at most 0.09 dB on the noise figure from 3.1 to 4.9 GHz. The
-model's 1 dB point is -6.33 dBm against the transistors' -6.43 dBm.
+The fit's errors against the extracted core at tt, in the same run, are 0.0066 rms
+on complex S11 from 2.5 to 5.5 GHz, 0.14 dB rms on the S21 shape from 2 to 7 GHz,
+0.019 dB rms on the output power up to about 3 dB of compression and at most 0.09 dB
+on the noise figure from 3.1 to 4.9 GHz. The model's 1 dB point is -6.33 dBm (model)
+against the transistors' -6.43 dBm (extracted).
 
 Third-order intercept at tt, with tones at 3.95 and 4.05 GHz and -30, -25 and
 -20 dBm each, read from the spectrum of the output:

@@ -984,16 +984,18 @@ that.
   with the port voltage it adds vn^2 / (k T0 Z0 |1 + S11|^2) to F - 1, which follows
   the input match, so the model's figure rose from 1.19 dB at 3.1 GHz to 1.85 dB at
   4.9 GHz while the transistors' .noise is U-shaped, 1.63 dB at 3.1 GHz, 1.56 dB near
-  3.7 GHz and 1.75 dB at 4.9 GHz: 0.44 dB apart at 3.1 GHz (the model and transistor
-  noise decks of the same tt run, the transistor deck run again by hand because both
-  decks wrote the same noise_band.txt). The model now holds a noise voltage and an
+  3.7 GHz and 1.75 dB at 4.9 GHz: 0.44 dB apart at 3.1 GHz (model against extracted
+  core, the two noise decks of that same ``make iip3`` model bench run on the tree of
+  commit 53a1cf2; the transistor deck was run again by hand from its folder, because
+  both decks had written the same noise_band.txt). The model now holds a noise voltage and an
   uncorrelated noise current into the port, as the architecture's Model section
   describes. From a 50 ohm source the current adds in^2 Z0 / (4 k T0) at every
   frequency, and both are fitted by least squares, neither negative, to the
   transistors' figure from 3.1 to 4.9 GHz. Each noise deck now writes a table of its
   own name.
 - Under the Rshunt slip the band shape ran away. With the slip planted in a copy of
-  commit 332084c, the fit at tt put the first band-pass section at 1.22 GHz with a Q
+  commit 332084c (``signoff sim signoff/tauna.toml model --corner tt --samples 0``,
+  extracted core), the fit at tt put the first band-pass section at 1.22 GHz with a Q
   of 1.1e56: far from the fitted window a section of any Q only tilts the response in
   dB, so nothing held the Q, and the compiled model would have held a resonator of
   1e-66 F. The centres are now held between 1 and 15 GHz and the Qs between 0.2 and
@@ -1066,3 +1068,9 @@ fitted by least squares had a cubic term about twice as large, and the earlier t
 forced through the 1 dB point read 2.6 dBm. Both extrapolations lean a little with
 level, the transistors' more, since the products at -20 dBm already hold fifth-order
 parts.
+
+A transistor deck run by hand outside ``signoff`` stops on "Unknown model type
+psp103va", since the kit's MOS models are OSDI modules that signoff's start-up file
+loads. scripts/iip3.py therefore loads every module under the kit's ngspice/osdi
+folder with ``pre_osdi`` in its own decks, and includes the header and netlist that
+the model bench wrote.

@@ -311,8 +311,9 @@ before the fixes, unless marked.
      - The law is fitted by least squares over every sweep point up to about 3 dB
        of compression, and its 1 dB point is read back from the compiled model's
        own sweep. The tanh law missed the sweep's shape (0.12 dB rms, 1 dB point
-       0.7 dB low at tt), so it gained a knee term, v_sat tanh(u + knee u^3). One
-       noise voltage missed the transistors' noise figure by 0.44 dB at 3.1 GHz, so
+       0.7 dB low at tt, extracted), so it gained a knee term, v_sat tanh(u + knee
+       u^3). One noise voltage missed the transistors' noise figure by 0.44 dB at
+       3.1 GHz (model against extracted; both runs named in the design notes), so
        the model has a noise voltage and a noise current, as the architecture's
        Model section states. A transistor two-tone at tt stands beside the model's.
      - Own rows model_ip1db, model_s21_band and model_nf_band on the model bench at
@@ -321,9 +322,10 @@ before the fixes, unless marked.
    * - P6
      - serious
      - No single slip moved the model's ip1db_dbm from about -7 dBm to -22 dBm:
-       seventeen slips of three kinds reached -9.41 dBm at best, and a mirror
-       reference typed 10 and 30 times too wide starves M1 into a stage that
-       expands. The stage compresses where its signal current nears its bias.
+       seventeen slips of three kinds reached -9.41 dBm at best (model refitted on
+       the schematic), and a mirror reference typed 10 and 30 times too wide
+       starves M1 into a stage that expands (schematic; runs named in the design
+       notes, headroom fault). The stage compresses where its signal current nears its bias.
      - The circuit fault is a load slip that the refitted model follows: Rshunt
        typed with an extra zero in its width (w=20u, about 32 ohm across Lload),
        in the schematic and so in the drawing. The model's own lowest S21 in band is

@@ -43,10 +43,10 @@ def model_decks(card, levels):
     """One deck per level with the fitted model between the two-tone bench's ports."""
     body = with_model(without_control(DECK.read_text().splitlines()[1:]), DECK.name)
     body = [line for line in body if line.strip().lower() != ".end"]
-    return [("\n".join(["TAUNA two-tone test of the fitted model", ".control", f"pre_osdi {OSDI}", ".endc", card,
-                         ".options reltol=1e-6 abstol=1e-15 vntol=1e-12",
-                         ".param vdd=1.2  $ the bench's supply, which the model does not draw from", *body, control(index, level), ".end", ""]))
-            for index, level in enumerate(levels)]
+    head = ["TAUNA two-tone test of the fitted model", ".control", f"pre_osdi {OSDI}", ".endc", card,
+            ".options reltol=1e-6 abstol=1e-15 vntol=1e-12",
+            ".param vdd=1.2  $ the bench's supply, which the model does not draw from"]
+    return ["\n".join([*head, *body, control(index, level), ".end", ""]) for index, level in enumerate(levels)]
 
 
 def transistor_decks(folder, levels):

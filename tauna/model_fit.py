@@ -206,9 +206,14 @@ def section(freq, f_centre, quality):
     return 1 / (1 + 1j * quality * (ratio - 1 / ratio))
 
 
+def logistic(z):
+    """0 to 1 from an unbounded fit variable, clamped where exp would overflow."""
+    return 1 / (1 + math.exp(-min(max(z, -700.0), 700.0)))
+
+
 def bounded(z, low, high):
     """A value between low and high on a log scale, from an unbounded fit variable."""
-    return low * (high / low) ** (1 / (1 + math.exp(-min(max(z, -700.0), 700.0))))
+    return low * (high / low) ** logistic(z)
 
 
 def unbounded(value, low, high):
@@ -294,7 +299,7 @@ def law_ip1db(gain_db, v_sat, knee, pins):
 
 def knee_of(z):
     """knee from an unbounded fit variable, always inside 0 to KNEE_MAX."""
-    return KNEE_MAX / (1 + math.exp(-min(max(z, -700.0), 700.0)))
+    return KNEE_MAX * logistic(z)
 
 
 @dataclass(frozen=True)
@@ -335,7 +340,8 @@ def fit_compression(points):
     gain_db = lowest_gain
     for _ in range(3):
         def residual(x, gain_db=gain_db):
-            return np.array([pout for _, pout in model_sweep(gain_db, float(np.exp(x[0])), knee_of(x[1]), pins)]) - measured
+            law_points = model_sweep(gain_db, float(np.exp(x[0])), knee_of(x[1]), pins)
+            return np.array([pout for _, pout in law_points]) - measured
 
         best = None
         for scale in (0.5, 1.0, 2.0):
