@@ -1074,3 +1074,18 @@ psp103va", since the kit's MOS models are OSDI modules that signoff's start-up f
 loads. scripts/iip3.py therefore loads every module under the kit's ngspice/osdi
 folder with ``pre_osdi`` in its own decks, and includes the header and netlist that
 the model bench wrote.
+
+Two planted faults drawn side by side
+-------------------------------------
+
+With the Rshunt slip, two planted faults of signoff/tauna.toml rebuild the drawn
+core, and signoff builds them in parallel. ``.ci/run`` in a fresh clone of commit
+0fc5ffe ended in SIGNOFF FAIL (rc 2): the build of no_lb_bypass stopped in the kit's
+PCell library with "No such file or directory: '/tmp/bondpad_code_pre.py'". The
+library writes each PCell module to a file of fixed name in the temporary folder,
+imports it and deletes it, so a second drawing running at the same moment deletes
+the first one's file. The two CI runs before it (commits 426f281 and 6ba0c83) had
+passed with the same two faults, and nine drawings run three at a time by hand did
+not hit the window. scripts/draw_core.py now gives each run a temporary folder of its
+own before it loads the library; the drawn core is unchanged (same cells, shapes,
+labels and areas as before the change).

@@ -1,7 +1,9 @@
 import argparse
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -12,6 +14,11 @@ import klayout.db as kdb
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
 os.environ.setdefault("KLAYOUT_PATH", str(KIT))
 sys.path += [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+# The kit's library writes each PCell module to <tempdir>/<name>_pre.py, imports it and deletes it,
+# so two drawings side by side (the planted faults are built in parallel) remove each other's file.
+# Each run gets a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="draw_core-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # LAYERS
