@@ -3,7 +3,7 @@
 .include package.spice
 
 .subckt board rfin_pin rfout_pin tin_pin tm0_pin tm1_pin vdet imon vsup
-xdut rfin rfout src tin_pin vdet imon iref tm0_pin tm1_pin vdd vss tauna
+xdut rfin rfout src tin_pin vdet imon iref tm0_pin tm1_pin vdd vss tauna inductor_law={inductor_law}
 xpkg rfin_pin rfout_pin rfin rfout src vdd vss vsup package
 
 * TEST PADS

@@ -9,9 +9,9 @@ xcore rfin tee gate src drain peak rfout vb iref tin vdet imon tm0 tm1
 xpkg rfin_pin rfout_pin rfin rfout src vdd vss vsup package
 
 * INDUCTORS OUTSIDE THE CORE
-xlg tee gate inductor_q10 l=2.8n
-xlb tee vb inductor_q10 l=7.1n
-xlload drain peak inductor_q10 l=2.9n
+xlg tee gate inductor_q10 l=2.8n law={inductor_law}
+xlb tee vb inductor_q10 l=7.1n law={inductor_law}
+xlload drain peak inductor_q10 l=2.9n law={inductor_law}
 
 * TESTER
 xpad_tin tin vss cparasitic c=80f

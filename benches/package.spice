@@ -4,6 +4,9 @@
 * Package spread rows set these through signoff's at key
 .param lbond=0.7n lvss=0.35n
 
+* Loss law of the lumped inductors, 0 or 1 (models/inductor_q10.spice), also set by rows
+.param inductor_law=0
+
 .subckt package rfin_pin rfout_pin rfin rfout src vdd vss vsup
 
 * RF PINS

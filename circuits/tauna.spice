@@ -7,13 +7,13 @@
 .include ../models/inductor_q10.spice
 .include ../build/mode_decoder.spice
 
-.subckt tauna rfin rfout src tin vdet imon iref tm0 tm1 vdd vss
+.subckt tauna rfin rfout src tin vdet imon iref tm0 tm1 vdd vss inductor_law=0
 xcore rfin tee gate src drain peak rfout vb iref tin vdet imon tm0 tm1
 + loop_on loop_off thru_on thru_off ref_on ref_off mon_on vdd vss tauna_core
 xdec tm0 tm1 loop_on loop_off thru_on thru_off ref_on ref_off mon_on vdd vss mode_decoder
 
 * INDUCTORS OUTSIDE THE CORE
-xlg tee gate inductor_q10 l=2.8n
-xlb tee vb inductor_q10 l=7.1n
-xlload drain peak inductor_q10 l=2.9n
+xlg tee gate inductor_q10 l=2.8n law={inductor_law}
+xlb tee vb inductor_q10 l=7.1n law={inductor_law}
+xlload drain peak inductor_q10 l=2.9n law={inductor_law}
 .ends tauna
