@@ -3,14 +3,12 @@
 .include package.spice
 
 .subckt board rfin_pin rfout_pin tin_pin tm0_pin tm1_pin vdet imon vsup
-xdut rfin rfout src tin_pin vdet imon iref tm0_pin tm1_pin vdd vss tauna inductor_law={inductor_law}
-xpkg rfin_pin rfout_pin rfin rfout src vdd vss vsup package
-
-* TEST PADS
-xpad_tin tin_pin vss cparasitic c=80f
+xdut rfin rfout src tin vdet_die imon_die iref tm0 tm1 vdd vss tauna inductor_law={inductor_law}
+xpkg rfin_pin rfout_pin rfin rfout src vdd vss vsup
++ tin_pin tin tm0_pin tm0 tm1_pin tm1 vdet vdet_die imon imon_die iref_pin iref package
 
 * TESTER LOADS AND REFERENCE
-ibias vsup iref 240u
+ibias vsup iref_pin 240u
 rmeter vdet 0 10meg
 cmeter vdet 0 10p
 rimon vsup imon 2k

@@ -8,6 +8,7 @@
 .param inductor_law=0
 
 .subckt package rfin_pin rfout_pin rfin rfout src vdd vss vsup
++ tin_pin tin tm0_pin tm0 tm1_pin tm1 vdet_pin vdet imon_pin imon iref_pin iref
 
 * RF PINS
 * 0.5 nH of wire from each 50 ohm port to its pad. The kit's bondpad model is empty, so
@@ -26,4 +27,14 @@ xbw_vss vss 0 bondwire l={lvss}
 
 * SUPPLY
 xbw_vdd vsup vdd bondwire l=1n
+
+* TEST AND DC PINS
+* One 1 nH wire each, as vdd's. tin carries the tester's 4 GHz tone, so its pad is kept too.
+xbw_tin tin_pin tin bondwire l=1n
+xpad_tin tin vss cparasitic c=80f
+xbw_tm0 tm0_pin tm0 bondwire l=1n
+xbw_tm1 tm1_pin tm1 bondwire l=1n
+xbw_vdet vdet_pin vdet bondwire l=1n
+xbw_imon imon_pin imon bondwire l=1n
+xbw_iref iref_pin iref bondwire l=1n
 .ends package

@@ -13,7 +13,16 @@ xcore rfin tee gate src drain peak rfout vb iref tin vdet imon tm0 tm1
 xdec tm0 tm1 loop_on loop_off thru_on thru_off ref_on ref_off mon_on vdd vss mode_decoder
 
 * INDUCTORS OUTSIDE THE CORE
-xlg tee gate inductor_q10 l=2.8n law={inductor_law}
+xlg tee gate inductor_q10 l=2.6n law={inductor_law}
 xlb tee vb inductor_q10 l=7.1n law={inductor_law}
-xlload drain peak inductor_q10 l=2.9n law={inductor_law}
+xlload drain peak inductor_q10 l=2.95n law={inductor_law}
+
+* WIRES TO THE INDUCTORS
+* The spirals sit beside the core. Each end runs about 100 um of 10 um TopMetal2, near 10 fF
+* to the substrate with its fringe.
+xwire_tee tee vss cparasitic c=10f
+xwire_gate gate vss cparasitic c=10f
+xwire_vb vb vss cparasitic c=10f
+xwire_drain drain vss cparasitic c=10f
+xwire_peak peak vss cparasitic c=10f
 .ends tauna

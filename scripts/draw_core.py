@@ -527,7 +527,7 @@ def amplifier(d, devices, x, y):
     d.via("M1", "TM1", x - 3.5, high[1], x - 1, high[3] + 2.0)
     d.rect("TM1", x - 3.5, high[3], rfin[0] + 1, high[3] + 2.0)
 
-    # mirror filter: iref on the top head, vb on the bottom
+    # mirror filter: iref on the top head, vbias on the bottom
     # iref passes under the src trunk in Metal2, and vb in Metal1 so that it also clears the gate
     # line. Each rises in Metal2 over the first strip of M3 or M4 to its gate above the row.
     low, high = res(d, devices["xbias.xrfilt"], x + 48, y)
@@ -545,7 +545,6 @@ def amplifier(d, devices, x, y):
     d.via("M1", "M2", column - 0.125, low[1], column + 0.125, low[3])
     d.rect("M2", column - 0.125, low[1], column + 0.125, m4.gate[1])
     d.via("M1", "M2", low[0], low[1], low[2], low[3])
-    d.label("M2", "vb", low[0] + 0.5, low[1] + 0.15)
     vb = low
 
     # monitor and its enable
@@ -804,13 +803,17 @@ def draw(d, devices):
     c = d.head(low, "M5", -1)
     d.rect("M5", c[0] - 1, low[1] - 0.3, c[0] + 1, strap[3])
 
-    # vb up the left column to its bypass
+    # vb up the left column to its bypass, and Lb's damping resistor beside the column's top
     vb = amp["vb"]
     d.rect("M2", 49.5, vb[1], vb[2], vb[3])
     d.wire("M3", 0.5, [(50.0, center(vb)[1]), (50.0, 166.85)], low="M2", end=None)
     d.via("M3", "TM1", 49.2, 166.0, 50.9, 167.7)
     d.rect("TM1", 49.2, 166.0, 50.9, cbyp_top[1] + 1)
-    d.label("TM1", "vb", *center(cbyp_top))
+    low, high = res(d, devices["xbias.xrdamp_lb"], 52.5, 166.5)
+    d.rect("M1", 49.2, low[1], low[2], low[3])
+    d.via("M1", "M3", 49.2, low[1] - 0.25, 50.9, low[3])
+    c = d.head(high, "M2", 1)
+    d.label("M2", "vb", *c)
 
     # vdd: the amplifier's bar to the ring, the detector's enables up to the decoupling
     bar = amp["vdd"]
