@@ -2,6 +2,8 @@ TAUNA drawn core alone, test state off, -30 dBm at 4 GHz
 .include ../circuits/tauna_core.spice
 .include ../models/inductor_q10.spice
 .include package.spice
+* Gmin stepping first, as in board.spice for the follower's bias pair
+.option noopiter
 
 vsup vsup 0 {vdd}
 xcore rfin tee gate src drain peak rfout vb iref tin vdet imon tm0 tm1

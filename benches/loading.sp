@@ -1,5 +1,7 @@
 TAUNA off-state loading of the test circuitry on rfin and rfout, whole core
 .include ../circuits/tauna_core.spice
+* Gmin stepping first, as in board.spice for the follower's bias pair
+.option noopiter
 
 vsup vdd 0 {vdd}
 xcore rfin tee gate src drain peak rfout vb iref tin vdet imon tm0 tm1
