@@ -1089,3 +1089,144 @@ passed with the same two faults, and nine drawings run three at a time by hand d
 not hit the window. scripts/draw_core.py now gives each run a temporary folder of its
 own before it loads the library; the drawn core is unchanged (same cells, shapes,
 labels and areas as before the change).
+
+Inductors on a constant-Q law
+-----------------------------
+
+The spirals and wires had one loss law, their 4 GHz series loss held down to DC, and K
+and the flatness rested on it. How a spiral's loss falls below the band and rises above
+it is not known here, so models/inductor_q10.spice took a second law (commit 3c24ec4):
+a DC resistance and R-L sections fitted to a Q near 10 from 10 MHz to 20 GHz, chosen by
+the parameter inductor_law through the whole IP. On that law the damping of Lb at the
+Lb-C1 resonance fell, K's lowest point sat near 1.9 GHz, and the ripple grew.
+
+We took the stage back to both laws in steps. Each step ran ``signoff sim
+signoff/tauna.toml sparam``, ``noise`` and ``stability`` with ``--samples 0`` on the
+extracted core in the package, all four corners, in a copy of the tree with that step
+alone added. The worst corner is given, K with vss on one 0.7 nH down-bond.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - S21 min
+     - ripple
+     - ripple, constant Q
+     - S11 max
+     - NF max
+     - K to 20 GHz, constant Q
+   * - every pin bonded, wire loads, Lg 2.8 nH, Lload 2.9 nH
+     - 8.69 (ss_hot)
+     - 2.16
+     - 2.78 (ss_cold)
+     - -11.00 (ss_cold)
+     - 2.19
+     - 1.121 at 1.82 GHz (ss_cold)
+   * - Lb's cold end through 30 ohm
+     - not read
+     - not read
+     - not read
+     - not read
+     - not read
+     - 1.245 at 20 GHz
+   * - Lg 2.6 nH
+     - 8.59 (ss_hot)
+     - 1.69
+     - 2.20
+     - -11.35
+     - 2.47
+     - not read
+   * - Lload 2.95 nH (commit d2c681e)
+     - 8.60 (ss_hot)
+     - 1.74
+     - 2.26 (ss_hot)
+     - -11.37 (ss_hot)
+     - 2.47 (ss_hot)
+     - 1.255 at 20 GHz (ss_hot)
+
+The 30 ohm rppd sits between Lb's cold end and its bypass (vbias), so Lb is damped at
+every frequency whatever its own loss, and the dip near 1.9 GHz is gone on both laws. It
+is a shunt loss at the input, and the noise figure at 4 GHz (tt) rose from 1.57 to
+1.81 dB. Lg then went from 2.8 to 2.6 nH to take the ripple on the constant-Q law back
+under 2.5 dB, and Lload from 2.9 to 2.95 nH to lift S22 (-8.48 to -8.45 dB at the worst
+corner). The last row was repeated on commit f9376f3 with the same command: S21 8.597 dB
+(ss_hot), S11 -11.37 dB, S22 -8.450 dB (ss_cold), ripple 1.739 dB, S21 with the 0.8 nH
+source wire 8.112 dB (ss_hot), and on the constant-Q law S21 8.450 dB, S11 -11.15 dB and
+ripple 2.265 dB (ss_hot). NF is 2.465 dB at most (ss_hot) and 1.806 dB at 4 GHz (tt). K
+from 10 MHz to 20 GHz is at least 1.175 on the first law and 1.255 on the second (ss_hot),
+where the rows ask for 1.1.
+
+Every pin bonded and wires to the spirals
+-----------------------------------------
+
+The datasheet gave tin, tm0, tm1, vdet, imon and iref a bond wire each, which no bench
+had. tin carries the 4 GHz tester tone. The package subcircuit now bonds every pin with
+1 nH, and tin's 80 fF pad moved into it with the others. The top level also carries
+10 fF on tee, gate, vb, drain and peak for the runs of about 100 um of 10 um TopMetal2 to
+the spirals beside the core. Both are in the first row of the table above. The
+calibration of the loopback was taken again after the change, since the tone now passes a
+wire.
+
+Stability swept past the gain
+-----------------------------
+
+K was still falling at the 20 GHz end of the sweep (1.18 to 1.26). The sweep now runs to
+80 GHz. K never turns there: on every corner, both laws and both down-bonds its lowest
+value is 1.0145 to 1.0156 at 79.4 GHz (``signoff sim signoff/tauna.toml stability
+--samples 0`` on commit b702231). We read why in the ss_hot deck with vss on one
+down-bond, rerun by hand with a few more measures: S21 is -4.2 dB at 20 GHz, at most
+-3.9 dB above it (at 23.4 GHz) and -15.4 dB at 40 GHz, where K is 1.031, and the
+Edwards-Sinsky factor's lowest value is 1.004 at 79.4 GHz. Above 40 GHz the lumped wires
+and spirals hold only their fixed loss, so the two-port tends to a lossless passive
+network, whose K is 1. The rows on the whole sweep keep K above 1, and two own rows ask
+for 1.1 from 10 MHz to 20 GHz on both laws, where the stage still has gain. K falls
+steadily above 8 GHz, so those rows read the 20 GHz end.
+
+A cascode gate node for S22, not taken
+--------------------------------------
+
+M2's gate on a node of its own (vcas, 10 kohm rppd from vdd and 10 pF cmim to the die's
+vss) lets the cascode's gate impedance shape the output. We ran ``signoff sim
+signoff/tauna.toml sparam --schematic --samples 0`` on the circuits of commit d2c681e
+with and without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row, worst corner
+     - M2's gate on vdd
+     - M2's gate on vcas
+   * - S21 min
+     - 9.042 (ss_hot)
+     - 8.784 (ss_hot)
+   * - S22 max
+     - -7.810 (ff_cold)
+     - -8.449 (ff_cold)
+   * - S21 min, 0.8 nH source wire
+     - 8.509 (ss_hot)
+     - 8.263 (ss_hot)
+   * - S21 min, constant Q
+     - 8.899 (ss_hot)
+     - 8.646 (ss_hot)
+   * - ripple, constant Q
+     - 2.002 (ss_hot)
+     - 2.160 (ss_cold)
+
+S22 gains 0.6 dB on the schematic, and S21 loses 0.25 dB on every case. On the extracted
+core S21 with the 0.8 nH source wire is 8.11 dB at ss_hot, so that loss takes it under
+the 8 dB of the specification, while S22 already holds on the extracted core (-8.45 dB).
+M2's gate stays on the die's vdd.
+
+Warnings from the follower's bias pair
+--------------------------------------
+
+Every deck logged "V(i1,c) voltage is greater than specified by vmax" from the rppd of the
+detector's follower reference (X23 of the extracted core), four to forty times a run. The
+rppd's vmax is 9.9e9 V, so this was no circuit voltage. When idle, follower_bias and
+follower_low reach vdd and vss only through MOS channels, which carry nothing at the
+operating point's zero first guess, and the first direct Newton step threw the pair far
+off. A 10 Mohm resistor to vss on the pair removed the warning in a hand-run deck, but
+would draw current when idle, and a PMOS pull-up on follower_low did not remove it.
+The benches now start the operating point with gmin stepping (``.option noopiter``).
+``signoff sim`` of sparam, power, noise and monitor at tt gave the same figures to the
+last printed digit with and without the option, and no warning with it.
