@@ -1148,8 +1148,9 @@ The 30 ohm rppd sits between Lb's cold end and its bypass (vbias), so Lb is damp
 every frequency whatever its own loss, and the dip near 1.9 GHz is gone on both laws. It
 is a shunt loss at the input, and the noise figure at 4 GHz (tt) rose from 1.57 to
 1.81 dB. Lg then went from 2.8 to 2.6 nH to take the ripple on the constant-Q law back
-under 2.5 dB, and Lload from 2.9 to 2.95 nH to lift S22 (-8.48 to -8.45 dB at the worst
-corner). The last row was repeated on commit f9376f3 with the same command: S21 8.597 dB
+under 2.5 dB, and Lload from 2.9 to 2.95 nH for a little more S21 at ss_hot with the
+0.8 nH source wire (8.101 to 8.112 dB), at the cost of 0.03 dB of S22 at its worst corner
+(-8.484 to -8.450 dB). The last row was repeated on commit f9376f3 with the same command: S21 8.597 dB
 (ss_hot), S11 -11.37 dB, S22 -8.450 dB (ss_cold), ripple 1.739 dB, S21 with the 0.8 nH
 source wire 8.112 dB (ss_hot), and on the constant-Q law S21 8.450 dB, S11 -11.15 dB and
 ripple 2.265 dB (ss_hot). NF is 2.465 dB at most (ss_hot) and 1.806 dB at 4 GHz (tt). K
