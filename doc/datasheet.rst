@@ -31,9 +31,13 @@ Block diagram
 The amplifier is one cascode common-source stage. Its input match is a fourth-order
 Tee bandpass: the source bond wire degenerates M1 and resonates with C1, and Lg and
 Lb resonate the gate reactance. The bias enters at the AC-ground end of Lb, so no
-resistor touches the gate. The load is Lload with a 319 ohm shunt and Rload, and C2
-with the output bond wire completes the output match. Lg (2.8 nH), Lb (7.1 nH) and
-Lload (2.9 nH) are external to the drawn core and are modelled with a Q of 10.
+resistor touches the gate. That end returns to the bias bypass through 30 ohm, which
+damps the Lb-C1 resonance below the band. The load is Lload with a 319 ohm shunt and
+Rload, and C2 with the output bond wire completes the output match. Lg (2.6 nH), Lb
+(7.1 nH) and Lload (2.95 nH) are external to the drawn core, each joined to it by about
+10 fF of wire. They are modelled with a Q of 10 on two loss laws: the 4 GHz loss held
+down to DC, and a Q near 10 from 10 MHz to 20 GHz. K, S21, S11 and the ripple are rows
+on both.
 
 Pins
 ----
@@ -108,12 +112,15 @@ wire part of the output match.
    * - vdd
      - one wire, 1 nH
      -
-   * - tin, tm0, tm1, vdet, imon, iref
-     - one wire each, DC or test pins
+   * - tin
+     - one wire, 1 nH, to an 80 fF pad
+     -
+   * - tm0, tm1, vdet, imon, iref
+     - one wire each, 1 nH
      -
 
 Every wire is simulated with about 50 mohm per nH of DC resistance and, in series,
-the loss that gives it a Q of 10 at 4 GHz. M1's source must have its own wire. A
+the loss that gives it a Q of 10 at 4 GHz. Every pin's wire is in every bench. M1's source must have its own wire. A
 shared wire adds the rest of the die's current to the degeneration and was not run.
 
 Test states
