@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise stability model power function function_open monitor isolation loading injection loopback
+BENCHES := sparam noise stability model model_small_signal power function function_open monitor isolation loading injection loopback
 
 .DEFAULT_GOAL := all
 
@@ -38,17 +38,28 @@ gmid: build/gmid/sg13_lv_nmos_tt.csv
 build/gmid/sg13_lv_nmos_tt.csv: scripts/gmid_sweep.py
 	$(PYTHON) scripts/gmid_sweep.py --out $@
 
-# Every bench of the whole IP at the typical corner, then the results table
+# Every bench of the whole IP at the typical corner, side by side, then the results table
+# The longest benches start first, so the table takes about as long as the longest of them.
+# The benches keep going past a failure, so that every failing bench prints its log.
+TYPICAL_JOBS ?= $(shell nproc)
+TYPICAL_ORDER := loopback model $(filter-out loopback model,$(BENCHES))
+TYPICAL_BENCHES := $(addprefix typical-,$(TYPICAL_ORDER))
+
+.PHONY: $(TYPICAL_BENCHES)
+
 typical: netlists layout
-	@mkdir -p build
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/tauna.toml $$bench --corner tt --samples 0 --out build/typical/$$bench > build/typical.$$bench.log 2>&1 \
-	    || { cat build/typical.$$bench.log; exit 1; }; \
-	  head -n 1 build/typical.$$bench.log; \
-	done
+	@$(MAKE) --no-print-directory --keep-going -Otarget \
+	  $(if $(findstring jobserver,$(MAKEFLAGS)),,-j$(TYPICAL_JOBS)) $(TYPICAL_BENCHES)
 	@echo; echo "Rows at tt, schematic:"
 	@head -n 2 build/typical/sparam/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/typical/$$bench/spec/table.md; done
+
+# One bench at tt; its whole log is printed when it fails
+$(TYPICAL_BENCHES): typical-%: netlists layout
+	@mkdir -p build/typical
+	@signoff sim signoff/tauna.toml $* --corner tt --samples 0 --out build/typical/$* > build/typical.$*.log 2>&1 \
+	  || { cat build/typical.$*.log; exit 1; }
+	@head -n 1 build/typical.$*.log
 
 # K from the loopback bench at tt, written to tauna/calibration.toml with the run that made it
 # The loopback row may miss until K is re-derived, so signoff's exit status is left aside here.

@@ -1,8 +1,6 @@
 TAUNA input compression at 4 GHz, a stepped power sweep in one transient, test state off
 .include board.spice
 
-.param step=4n settle=1.5n
-
 vsup vsup 0 {vdd}
 xboard rfin rfout tin tm0 tm1 vdet imon vsup board
 vtm0 tm0_drv 0 0
@@ -12,13 +10,15 @@ rtm1 tm1_drv tm1 1k
 rtin tin 0 50
 
 * TONE
-* Available power from -30 to 0 dBm in 2 dB steps, one step every 4 ns. The open-circuit
-* peak behind 50 ohm is sqrt(8 * 50 * P), 20 mV at -30 dBm.
-venv env 0 pwl(0 20m 4n 20m 4.1n 25.18m 8n 25.18m 8.1n 31.70m 12n 31.70m 12.1n 39.91m
-+ 16n 39.91m 16.1n 50.24m 20n 50.24m 20.1n 63.25m 24n 63.25m 24.1n 79.62m
-+ 28n 79.62m 28.1n 100.2m 32n 100.2m 32.1n 126.2m 36n 126.2m 36.1n 158.9m
-+ 40n 158.9m 40.1n 200m 44n 200m 44.1n 251.8m 48n 251.8m 48.1n 317.0m
-+ 52n 317.0m 52.1n 399.1m 56n 399.1m 56.1n 502.4m 60n 502.4m 60.1n 632.5m)
+* -30 and -20 dBm, then -16 to -2 dBm in 2 dB steps, 3 ns a step. The open-circuit peak
+* behind 50 ohm is sqrt(8 * 50 * P), 20 mV at -30 dBm. Each level is read over the last 2 ns
+* of its step (8 periods). Against the earlier 16 levels of 4 ns from -30 to 0 dBm, the
+* levels moved by 0.003 dB at most and the 1 dB point by 0.007 dB at most, at all four
+* corners on the extracted core. 0 dBm was compressed by 4.0 to 4.6 dB, past the 3.5 dB
+* that the law's fit reads, so the sweep stops at -2 dBm.
+venv env 0 pwl(0 20m 3n 20m 3.1n 63.25m 6n 63.25m 6.1n 100.2m 9n 100.2m 9.1n 126.2m
++ 12n 126.2m 12.1n 158.9m 15n 158.9m 15.1n 200m 18n 200m 18.1n 251.8m 21n 251.8m
++ 21.1n 317.0m 24n 317.0m 24.1n 399.1m 27n 399.1m 27.1n 502.4m 30n 502.4m)
 btone tone 0 v = v(env) * sin(2 * pi * 4g * time)
 rsrc tone rfin 50
 rload rfout 0 50
@@ -28,15 +28,17 @@ bin_phase ip 0 v = v(rfout) * sin(2 * pi * 4g * time)
 bquadrature qp 0 v = v(rfout) * cos(2 * pi * 4g * time)
 
 .control
-tran 5p 64n 0 5p
+tran 5p 30n 0 5p
+* compose reads its list as one expression, so each negative level stands in parentheses
+compose pins values (-30) (-20) (-16) (-14) (-12) (-10) (-8) (-6) (-4) (-2)
 let level = 0
-while level < 16
-  let start = level * 4n + 1.5n
-  let stop = start + 2.5n
+while level < 10
+  let start = level * 3n + 1n
+  let stop = start + 2n
   meas tran in_phase integ v(ip) from=$&start to=$&stop
   meas tran quadrature integ v(qp) from=$&start to=$&stop
-  let amplitude = 2 / 2.5n * sqrt(in_phase^2 + quadrature^2)
-  let pin_dbm = -30 + 2 * level
+  let amplitude = 2 / 2n * sqrt(in_phase^2 + quadrature^2)
+  let pin_dbm = pins[level]
   let pout_dbm = 10 * log10(amplitude^2 / 100 / 1m)
   echo "sweep_point $&pin_dbm $&pout_dbm"
   let level = level + 1

@@ -1,7 +1,7 @@
 TAUNA loopback: off-state S21 from .ac, then the three detector readings in one transient
 .include board.spice
 
-.param ton=15n tsw=142n
+.param ton=3n tsw=110n
 
 vsup vsup 0 {vdd}
 xboard rfin rfout tin tm0 tm1 vdet imon vsup board
@@ -33,36 +33,37 @@ let s21_ac_db = db(2 * v(rfout))
 print s21_ac_db
 
 * READINGS
-* Windows of 40 tone periods. Vr starts 115 ns after the tone and Vt 165 ns after
-* the switch; the slowest corners settled to 1% of Vr - V0 in 101 and 143 ns.
+* Windows of 8 tone periods. Vr starts 105 ns after the tone and Vt 145 ns after the
+* switch. At the slowest corners vdet settled to 1% of Vr - V0 in 101 ns after the tone
+* (ss_cold) and to 1% of Vr - V0 in 135 ns after the switch (ss_hot).
 alter voff_tm1 dc = 0
-tran 10p 320n 0 10p
-meas tran v0 avg v(vdet) from=2n to=12n
-meas tran vr avg v(vdet) from=130n to=140n
-meas tran vt avg v(vdet) from=307n to=317n
-meas tran v0_start find v(vdet) at=2n
-meas tran v0_end find v(vdet) at=12n
-meas tran vr_start find v(vdet) at=130n
-meas tran vr_end find v(vdet) at=140n
-meas tran vt_start find v(vdet) at=307n
-meas tran vt_end find v(vdet) at=317n
+tran 10p 258n 0 10p
+meas tran v0 avg v(vdet) from=1n to=3n
+meas tran vr avg v(vdet) from=108n to=110n
+meas tran vt avg v(vdet) from=255n to=257n
+meas tran v0_start find v(vdet) at=1n
+meas tran v0_end find v(vdet) at=3n
+meas tran vr_start find v(vdet) at=108n
+meas tran vr_end find v(vdet) at=110n
+meas tran vt_start find v(vdet) at=255n
+meas tran vt_end find v(vdet) at=257n
 let v0_drift_uv = (v0_end - v0_start) * 1e6
 let vr_drift_uv = (vr_end - vr_start) * 1e6
 let vt_drift_uv = (vt_end - vt_start) * 1e6
 let reading_ref_mv = abs(vr - v0) * 1e3
 let reading_thru_mv = abs(vt - v0) * 1e3
 print v0_drift_uv vr_drift_uv vt_drift_uv reading_ref_mv reading_thru_mv
-meas tran rfin_rms rms v(xboard.rfin) from=130n to=140n
-meas tran rfout_rms rms v(rfout) from=307n to=317n
+meas tran rfin_rms rms v(xboard.rfin) from=108n to=110n
+meas tran rfout_rms rms v(rfout) from=255n to=257n
 let rfin_amp_mv = rfin_rms * sqrt(2) * 1e3
 let rfout_amp_mv = rfout_rms * sqrt(2) * 1e3
 print rfin_amp_mv rfout_amp_mv
 * Drop across the detector's rppd load, its current times the load. Inner nets go by their
 * names in the extracted core, so the bench needs the drawn core.
-meas tran det_top_v0 avg v(xboard.xdut.xcore.xdet_load_top) from=2n to=12n
-meas tran det_drain_v0 avg v(xboard.xdut.xcore.xdet_drain) from=2n to=12n
-meas tran det_top_vt avg v(xboard.xdut.xcore.xdet_load_top) from=307n to=317n
-meas tran det_drain_vt avg v(xboard.xdut.xcore.xdet_drain) from=307n to=317n
+meas tran det_top_v0 avg v(xboard.xdut.xcore.xdet_load_top) from=1n to=3n
+meas tran det_drain_v0 avg v(xboard.xdut.xcore.xdet_drain) from=1n to=3n
+meas tran det_top_vt avg v(xboard.xdut.xcore.xdet_load_top) from=255n to=257n
+meas tran det_drain_vt avg v(xboard.xdut.xcore.xdet_drain) from=255n to=257n
 let det_load_v0 = det_top_v0 - det_drain_v0
 let det_load_vt = det_top_vt - det_drain_vt
 * Current through the load at its drawn 196 kohm, which leaves out the resistor corner

@@ -1,3 +1,4 @@
+import itertools
 import math
 import re
 from dataclasses import dataclass
@@ -13,9 +14,28 @@ F_REF = 4e9
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 INPUT_BAND = (2.5e9, 5.5e9)
+OUTPUT_BAND = (2.5e9, 5.5e9)
 SHAPE_BAND = (2e9, 7e9)
-MAY_BE_ZERO = {"knee", "noise_voltage", "noise_current"}
+NOISE_BAND = (3.1e9, 4.9e9)
+NOISE_SOURCES = ("noise_current", "noise_tee", "noise_gate")
+MAY_BE_ZERO = {"knee", *NOISE_SOURCES}
 SMALL_SIGNAL_STEP_DB = 0.1  # most gain change allowed between the two lowest sweep points
+
+# FIT AND HELD-OUT POINTS
+# On the 50 MHz grid the fits read only the odd multiples of 50 MHz (3.15, 3.25, ... GHz). The
+# even ones, 100 MHz apart (3.1, 3.2, ... 4.0 ... 4.9 GHz), no fit reads: the model is compared
+# with the transistors there, and 4 GHz, where the locked row reads S21, is one of them.
+GRID = 50e6
+
+
+def fit_points(freq):
+    """True where a fit may read the point: the odd multiples of the 50 MHz grid."""
+    return np.round(np.asarray(freq) / GRID) % 2 == 1
+
+
+def within(freq, band):
+    freq = np.asarray(freq)
+    return (freq >= band[0] - 1) & (freq <= band[1] + 1)
 
 
 class FitError(ValueError):
@@ -23,37 +43,75 @@ class FitError(ValueError):
 
 
 @dataclass(frozen=True)
-class ModelFit:
-    gain_db: float
-    v_sat: float
-    knee: float
+class ResponseFit:
+    """The small-signal parts: input network, output network and band shape, with their fit residuals."""
     c_series: float
     l_shunt: float
     l_gate: float
     c_gate: float
     r_gate: float
+    r_drain: float
+    l_drain: float
+    c_drain: float
+    c_out: float
+    l_out: float
     f_first: float
     q_first: float
     f_second: float
     q_second: float
-    noise_voltage: float
+    input_residual: float      # rms of the complex S11 difference on the fit points
+    output_residual: float     # rms of the complex S22 difference on the fit points
+    shape_residual_db: float   # rms of the S21 shape difference in dB on the fit points
+
+    def parameters(self):
+        names = ("c_series", "l_shunt", "l_gate", "c_gate", "r_gate", "r_drain", "l_drain", "c_drain", "c_out",
+                 "l_out", "f_first", "q_first", "f_second", "q_second")
+        return {name: getattr(self, name) for name in names}
+
+    def input_network(self):
+        return self.c_series, self.l_shunt, self.l_gate, self.c_gate, self.r_gate
+
+    def output_network(self):
+        return self.r_drain, self.l_drain, self.c_drain, self.c_out, self.l_out
+
+    def shape(self):
+        return self.f_first, self.q_first, self.f_second, self.q_second
+
+
+@dataclass(frozen=True)
+class ModelFit:
+    response: ResponseFit
+    gain_db: float
+    v_sat: float
+    knee: float
     noise_current: float
-    ip1db_dbm: float
-    law_ip1db_dbm: float
-    input_error: float
-    shape_error_db: float
-    compression_error_db: float
-    noise_error_db: float
+    noise_tee: float
+    noise_gate: float
+    ip1db_dbm: float            # the transistors' own at F_REF, read from their sweep
+    law_ip1db_dbm: float        # the fitted law's, read from its sweep on the same input powers
+    compression_residual_db: float
+    noise_residual_db: float    # largest noise figure difference in dB on the noise fit's points
 
     def parameters(self):
         """The Verilog-A parameters, by name."""
-        names = ("gain_db", "v_sat", "knee", "c_series", "l_shunt", "l_gate", "c_gate", "r_gate", "f_first",
-                 "q_first", "f_second", "q_second", "noise_voltage", "noise_current")
-        return {name: getattr(self, name) for name in names} | {"f_ref": F_REF, "z_ref": Z0, "r_out": Z0}
+        return ({"gain_db": self.gain_db, "v_sat": self.v_sat, "knee": self.knee} | self.response.parameters()
+                | {name: getattr(self, name) for name in NOISE_SOURCES} | {"f_ref": F_REF, "z_ref": Z0})
 
     def model_card(self, name="tauna_fit"):
-        fields = " ".join(f"{key}={value:.9g}" for key, value in self.parameters().items())
-        return f".model {name} tauna {fields}"
+        return model_card(self.parameters(), name)
+
+
+def model_card(parameters, name="tauna_fit"):
+    fields = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
+    return f".model {name} tauna {fields}"
+
+
+def check_parameters(parameters):
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise FitError(f"fitted {name} = {value!r} is not finite")
+        if name in MAY_BE_ZERO and value < 0 or name not in MAY_BE_ZERO | {"gain_db"} and value <= 0:
+            raise FitError(f"fitted {name} = {value!r} is out of its range")
 
 
 # READERS
@@ -68,9 +126,9 @@ def read_sweep(text, source="sweep log"):
 
 
 def read_sparameters(text, source="S-parameter table"):
-    """Frequency, S11 and S21 from a wrdata table with columns frequency s11_re s11_im s21_re s21_im."""
+    """Frequency, S11, S21 and S22 from a wrdata table with a column frequency and the real and imaginary parts."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
-    expected = ["frequency", "s11_re", "s11_im", "s21_re", "s21_im"]
+    expected = ["frequency", "s11_re", "s11_im", "s21_re", "s21_im", "s22_re", "s22_im"]
     if not lines or lines[0] != expected:
         raise FitError(f"{source}: the header is not {' '.join(expected)}")
     rows = []
@@ -83,7 +141,8 @@ def read_sparameters(text, source="S-parameter table"):
         raise FitError(f"{source}: {len(rows)} rows, or values that are not finite")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise FitError(f"{source}: the frequencies do not rise")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
+    return (table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4],
+            table[:, 5] + 1j * table[:, 6])
 
 
 def read_figure(text, name, source="log"):
@@ -161,7 +220,9 @@ def _least_squares(residual, start, iterations):
 
 
 # INPUT MATCH
-# A Tee like the transistors' own: series capacitor, shunt inductor, then a series R, L and C to ground
+# A Tee like the transistors' own: series capacitor to the tee node, shunt inductor there, then
+# the gate branch, a series L, C and R to ground. The voltage across the branch's C stands for
+# M1's gate-source voltage: the model's signal path and its gate noise are read there.
 def input_impedance(freq, c_series, l_shunt, l_gate, c_gate, r_gate):
     omega = 2 * np.pi * np.asarray(freq)
     gate = r_gate + 1j * omega * l_gate + 1 / (1j * omega * c_gate)
@@ -174,11 +235,25 @@ def input_reflection(freq, *network):
     return (impedance - Z0) / (impedance + Z0)
 
 
+def gate_response(freq, c_series, l_shunt, l_gate, c_gate, r_gate):
+    """Voltage across the gate branch's C for a wave of unit amplitude from a Z0 source.
+
+    The port's voltage is 1 + S11 of that wave; the tee node takes the share of it that the
+    tee's impedance has of the input impedance, and the gate branch's current flows through C.
+    """
+    omega = 2 * np.pi * np.asarray(freq)
+    gate = r_gate + 1j * omega * l_gate + 1 / (1j * omega * c_gate)
+    tee = 1 / (1 / gate + 1 / (1j * omega * l_shunt))
+    impedance = tee + 1 / (1j * omega * c_series)
+    port = 2 * impedance / (impedance + Z0)
+    return port * tee / impedance / gate / (1j * omega * c_gate)
+
+
 def fit_input(freq, s11):
-    band = (freq >= INPUT_BAND[0]) & (freq <= INPUT_BAND[1])
-    if band.sum() < 6:
-        raise FitError("fewer than 6 S-parameter points from 2.5 to 5.5 GHz")
-    freq, s11 = freq[band], s11[band]
+    used = within(freq, INPUT_BAND) & fit_points(freq)
+    if used.sum() < 6:
+        raise FitError("fewer than 6 S-parameter fit points from 2.5 to 5.5 GHz")
+    freq, s11 = freq[used], s11[used]
 
     def residual(logs):
         model = input_reflection(freq, *np.exp(logs))
@@ -187,6 +262,47 @@ def fit_input(freq, s11):
     # The drawn values and a lower-Q set as starts, since the fit has local minima
     best = None
     for start in ((1.35e-12, 3.8e-9, 3.5e-9, 0.35e-12, 50.0), (1e-12, 2e-9, 2e-9, 1e-12, 50.0)):
+        point, error = least_squares(residual, np.log(start))
+        if best is None or error < best[1]:
+            best = (point, error)
+    return tuple(float(value) for value in np.exp(best[0])), best[1]
+
+
+# OUTPUT MATCH
+# The drain as a parallel R, L and C to ground, then a series C and L to the pin, like the
+# transistors' Rshunt, Lload and C2 with the output bond wire
+def output_impedance(freq, r_drain, l_drain, c_drain, c_out, l_out):
+    omega = 2 * np.pi * np.asarray(freq)
+    drain = 1 / (1 / r_drain + 1 / (1j * omega * l_drain) + 1j * omega * c_drain)
+    return drain + 1 / (1j * omega * c_out) + 1j * omega * l_out
+
+
+def output_reflection(freq, *network):
+    impedance = output_impedance(freq, *network)
+    return (impedance - Z0) / (impedance + Z0)
+
+
+def output_transfer(freq, r_drain, l_drain, c_drain, c_out, l_out, load=Z0):
+    """Voltage on the load for a unit current into the drain."""
+    omega = 2 * np.pi * np.asarray(freq)
+    drain = 1 / (1 / r_drain + 1 / (1j * omega * l_drain) + 1j * omega * c_drain)
+    return drain * load / (drain + 1 / (1j * omega * c_out) + 1j * omega * l_out + load)
+
+
+def fit_output(freq, s22):
+    used = within(freq, OUTPUT_BAND) & fit_points(freq)
+    if used.sum() < 6:
+        raise FitError("fewer than 6 S-parameter fit points from 2.5 to 5.5 GHz")
+    freq, s22 = freq[used], s22[used]
+
+    def residual(logs):
+        model = output_reflection(freq, *np.exp(logs))
+        return np.concatenate([(model - s22).real, (model - s22).imag])
+
+    # The drawn values, and a drain of a tenth the resistance for a load that has slipped
+    best = None
+    for start in ((300.0, 2.9e-9, 0.3e-12, 0.58e-12, 0.5e-9), (30.0, 2.9e-9, 0.3e-12, 0.58e-12, 0.5e-9),
+                  (100.0, 2e-9, 0.5e-12, 1e-12, 1e-9)):
         point, error = least_squares(residual, np.log(start))
         if best is None or error < best[1]:
             best = (point, error)
@@ -221,12 +337,12 @@ def unbounded(value, low, high):
     return math.log(share / (1 - share))
 
 
-def fit_shape(freq, s21, match):
-    """Two band-pass sections fitted in dB to S21 over the port match, up to a constant."""
-    band = (freq >= SHAPE_BAND[0]) & (freq <= SHAPE_BAND[1])
-    if band.sum() < 8:
-        raise FitError("fewer than 8 S-parameter points from 2 to 7 GHz")
-    freq, target = freq[band], 20 * np.log10(np.abs(s21[band]) / np.abs(match[band]))
+def fit_shape(freq, s21, ports):
+    """Two band-pass sections fitted in dB to S21 over the ports' own response, up to a constant."""
+    used = within(freq, SHAPE_BAND) & fit_points(freq)
+    if used.sum() < 8:
+        raise FitError("fewer than 8 S-parameter fit points from 2 to 7 GHz")
+    freq, target = freq[used], 20 * np.log10(np.abs(s21[used]) / np.abs(ports[used]))
     ranges = (SHAPE_CENTRE, SHAPE_QUALITY, SHAPE_CENTRE, SHAPE_QUALITY)
 
     def values(point):
@@ -249,7 +365,8 @@ def fit_shape(freq, s21, match):
 
 
 # COMPRESSION
-# The law is v_sat tanh(u + knee u^3) with u the small-signal amplitude at the load over v_sat.
+# The law is v_sat tanh(u + knee u^3) with u the small-signal amplitude at the load at F_REF over v_sat
+# (the compiled model applies it at its gate, ahead of the band shape and the output network).
 # knee = 0 is tanh; a larger knee holds the gain longer and then bends it harder. Its cubic
 # coefficient (1/3 - knee) / v_sat^2 vanishes at knee = 1/3, beyond which the law would expand
 # at small signals, so knee is kept below that.
@@ -362,68 +479,107 @@ def fit_compression(points):
 
 
 # NOISE
-# An input-referred noise voltage in series with the port voltage and a noise current into the
-# port, uncorrelated. From a 50 ohm source the current adds in^2 Z0 / (4 k T0) to F - 1 at every
-# frequency, and the voltage vn^2 / (k T0 Z0 |1 + S11|^2), which follows the input match.
-def noise_excess(match, noise_voltage, noise_current):
-    return (noise_current ** 2 * Z0 / (4 * BOLTZMANN * T0)
-            + noise_voltage ** 2 / (BOLTZMANN * T0 * Z0 * np.abs(match) ** 2))
+# Three uncorrelated sources on the input network, each with its own frequency law from a Z0
+# source at T0 (per square of its density, in F - 1):
+#   noise_current, a current into the port:       Z0 / (4 k T0), the same at every frequency
+#   noise_tee, a current into the tee node:        |Z0 + 1 / (j w c_series)|^2 / (4 k T0 Z0), which
+#                                                  the series capacitor lifts at low frequencies
+#   noise_gate, a voltage added to the gate's:     1 / (k T0 Z0 |gate_response|^2), which rises as the
+#                                                  gate's share of the port's wave falls
+# The tee current stands for the losses of the shunt inductor and bias network, and the gate
+# voltage for M1's channel noise referred to its gate.
+def noise_columns(freq, network):
+    freq = np.asarray(freq, dtype=float)
+    omega = 2 * np.pi * freq
+    c_series = network[0]
+    kt = BOLTZMANN * T0
+    return np.vstack([np.full(freq.shape, Z0 / (4 * kt)),
+                      np.abs(Z0 + 1 / (1j * omega * c_series)) ** 2 / (4 * kt * Z0),
+                      1 / (kt * Z0 * np.abs(gate_response(freq, *network)) ** 2)]).T
 
 
-def noise_figure_db(match, noise_voltage, noise_current):
-    return 10 * np.log10(1 + noise_excess(match, noise_voltage, noise_current))
+def noise_figure_db(freq, network, sources):
+    """Noise figure in dB of the input network with the noise densities given, in NOISE_SOURCES' order."""
+    return 10 * np.log10(1 + noise_columns(freq, network) @ np.asarray(sources, dtype=float) ** 2)
 
 
-def fit_noise(freq, nf_db, match):
-    """noise_voltage and noise_current, neither negative, by least squares on F - 1 over the band.
+def fit_noise(freq, nf_db, network):
+    """The three noise densities, none negative, by least squares on F - 1 at the points given.
 
-    Returns both and the largest difference in dB between the fitted and the given noise figure.
+    Returns them in NOISE_SOURCES' order and the largest difference in dB between the fitted and
+    the given noise figure on those points.
     """
-    freq, nf_db, match = (np.asarray(value) for value in (freq, nf_db, match))
+    freq, nf_db = (np.asarray(value, dtype=float) for value in (freq, nf_db))
     if freq.size < 4 or not np.all(np.isfinite(nf_db)):
         raise FitError(f"{freq.size} noise figure points, or values that are not finite")
     excess = 10 ** (nf_db / 10) - 1
     if np.any(excess < 0):
         raise FitError(f"a noise figure below 0 dB ({nf_db.min():g} dB)")
-    columns = np.vstack([np.full(freq.shape, Z0 / (4 * BOLTZMANN * T0)),
-                         1 / (BOLTZMANN * T0 * Z0 * np.abs(match) ** 2)]).T
-    # Least squares on the squares; where one comes out negative, the other is fitted alone
+    columns = noise_columns(freq, network)
+    # Least squares on the squares over every subset of the sources; a subset whose solution
+    # holds a negative square is not a fit, so the best one with none is taken
     best = None
-    for keep in ((0, 1), (0,), (1,)):
-        squares = np.zeros(2)
-        solution = np.linalg.lstsq(columns[:, keep], excess, rcond=None)[0]
-        if np.any(solution < 0):
-            continue
-        squares[list(keep)] = solution
-        error = float(np.sum((columns @ squares - excess) ** 2))
-        if best is None or error < best[1]:
-            best = (squares, error)
-    current, voltage = np.sqrt(best[0])
-    worst = float(np.max(np.abs(noise_figure_db(match, voltage, current) - nf_db)))
-    return float(voltage), float(current), worst
+    for size in range(1, columns.shape[1] + 1):
+        for keep in itertools.combinations(range(columns.shape[1]), size):
+            solution = np.linalg.lstsq(columns[:, keep], excess, rcond=None)[0]
+            if np.any(solution < 0):
+                continue
+            squares = np.zeros(columns.shape[1])
+            squares[list(keep)] = solution
+            error = float(np.sum((columns @ squares - excess) ** 2))
+            if best is None or error < best[1]:
+                best = (squares, error)
+    sources = tuple(float(value) for value in np.sqrt(best[0]))
+    worst = float(np.max(np.abs(noise_figure_db(freq, network, sources) - nf_db)))
+    return sources, worst
+
+
+# THE MODEL'S OWN RESPONSE
+def model_s21(freq, parameters):
+    """S21 of the compiled model with the parameters given, as models/tauna.va builds it.
+
+    The gate's response, both sections and the output network, each scaled by its size at f_ref,
+    so that the size at f_ref is gain_db. The phase at f_ref is not set.
+    """
+    f_ref = parameters.get("f_ref", F_REF)
+    network = [parameters[name] for name in ("c_series", "l_shunt", "l_gate", "c_gate", "r_gate")]
+    output = [parameters[name] for name in ("r_drain", "l_drain", "c_drain", "c_out", "l_out")]
+
+    def chain(f):
+        return (gate_response(f, *network) * section(f, parameters["f_first"], parameters["q_first"])
+                * section(f, parameters["f_second"], parameters["q_second"]) * output_transfer(f, *output))
+    return 10 ** (parameters["gain_db"] / 20) * chain(np.asarray(freq, dtype=float)) / np.abs(chain(f_ref))
 
 
 # WHOLE FIT
-def fit_model(points, freq, s11, s21, noise_freq, nf_db):
-    """The model's parameters from the transistors' sweep, S-parameters and noise figure over the band."""
-    compression = fit_compression(points)
-    network, input_error = fit_input(freq, s11)
-    match = 1 + input_reflection(freq, *network)
-    (f_first, q_first, f_second, q_second), shape_error = fit_shape(freq, s21, match)
-    noise_voltage, noise_current, noise_error = fit_noise(noise_freq, nf_db,
-                                                          1 + input_reflection(noise_freq, *network))
+def fit_response(freq, s11, s21, s22):
+    """Input and output networks and the band shape from the transistors' S-parameters, on the fit points."""
+    network_in, input_residual = fit_input(freq, s11)
+    network_out, output_residual = fit_output(freq, s22)
+    ports = gate_response(freq, *network_in) * output_transfer(freq, *network_out)
+    shape, shape_residual = fit_shape(freq, s21, ports)
+    response = ResponseFit(*network_in, *network_out, *(float(value) for value in shape),
+                           input_residual=input_residual, output_residual=output_residual,
+                           shape_residual_db=shape_residual)
+    check_parameters(response.parameters())
+    return response
 
-    c_series, l_shunt, l_gate, c_gate, r_gate = network
-    fit = ModelFit(gain_db=compression.gain_db, v_sat=compression.v_sat, knee=compression.knee,
-                   c_series=c_series, l_shunt=l_shunt, l_gate=l_gate, c_gate=c_gate, r_gate=r_gate,
-                   f_first=float(f_first), q_first=float(q_first), f_second=float(f_second),
-                   q_second=float(q_second), noise_voltage=noise_voltage, noise_current=noise_current,
-                   ip1db_dbm=compression.ip1db_dbm, law_ip1db_dbm=compression.law_ip1db_dbm,
-                   input_error=input_error, shape_error_db=shape_error,
-                   compression_error_db=compression.error_db, noise_error_db=noise_error)
-    for name, value in fit.parameters().items():
-        if not math.isfinite(value):
-            raise FitError(f"fitted {name} = {value!r} is not finite")
-        if name in MAY_BE_ZERO and value < 0 or name not in MAY_BE_ZERO | {"gain_db"} and value <= 0:
-            raise FitError(f"fitted {name} = {value!r} is out of its range")
+
+def fit_model(points, freq, s11, s21, s22, noise_freq, nf_db):
+    """The model's parameters from the transistors' sweep at F_REF, S-parameters and noise figure.
+
+    The S-parameter fits read only the fit points of their bands, and the noise fit only the fit
+    points from 3.1 to 4.9 GHz, whatever wider range noise_freq spans.
+    """
+    compression = fit_compression(points)
+    response = fit_response(freq, s11, s21, s22)
+    noise_freq, nf_db = np.asarray(noise_freq, dtype=float), np.asarray(nf_db, dtype=float)
+    used = within(noise_freq, NOISE_BAND) & fit_points(noise_freq)
+    sources, noise_residual = fit_noise(noise_freq[used], nf_db[used], response.input_network())
+
+    fit = ModelFit(response=response, gain_db=compression.gain_db, v_sat=compression.v_sat, knee=compression.knee,
+                   **dict(zip(NOISE_SOURCES, sources)), ip1db_dbm=compression.ip1db_dbm,
+                   law_ip1db_dbm=compression.law_ip1db_dbm, compression_residual_db=compression.error_db,
+                   noise_residual_db=noise_residual)
+    check_parameters(fit.parameters())
     return fit

@@ -107,8 +107,6 @@ def test_missing_simulator_fails(tmp_path, monkeypatch, capsys):
     assert "iverilog is not on PATH" in captured.err
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                    reason="Icarus Verilog is not on PATH")
 def test_rtl_view_runs(tmp_path):
     result = run_view("rtl", [ROOT / TESTBENCH, ROOT / RTL], [], tmp_path)
     assert (result.checks, result.failures, result.unknown_outputs) == (CHECKS, 0, 0)

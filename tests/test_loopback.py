@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,7 @@ from tauna.loopback import (LoopbackError, derive_k_db, gain_db, parse_log, read
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
+DECK = ROOT / "benches" / "loopback.sp"
 
 TT_LOG = {"v0": 0.6012, "vr": 0.6047, "vt": 0.6190, "s21_ac_db": 10.85}
 TT_SECOND_LOG = {"v0": 0.6013, "vr": 0.60482, "vt": 0.6193, "s21_ac_db": 10.83}
@@ -318,3 +320,75 @@ def test_derive_k_needs_a_run_label(tmp_path):
         result = run_derive([str(CASES / "loopback_tt.log"), *arguments, "--out", str(out)])
         assert result.returncode != 0
         assert not out.exists()
+
+
+# DECK TIMING
+# Settling of vdet to 1% of Vr - V0 at the slowest corners, ss_cold after the tone and
+# ss_hot after the switch
+SETTLING_AFTER_TONE = 101.4e-9
+SETTLING_AFTER_SWITCH = 135.4e-9
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
+VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+
+
+def seconds(text):
+    match = VALUE.match(text)
+    assert match, f"not a SPICE number: {text!r}"
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def deck_timing():
+    text = DECK.read_text()
+    parameters = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param (.*)$", text, re.M).group(1)))
+    frequency = re.search(r"^vtone .* sin\(\S+ \S+ (\S+) \{ton\}\)", text, re.M).group(1)
+    stop = re.search(r"^tran \S+ (\S+)", text, re.M).group(1)
+    windows = {name: (seconds(start), seconds(end)) for name, start, end in
+               re.findall(r"^meas tran (\w+) (?:avg|rms) \S+ from=(\S+) to=(\S+)$", text, re.M)}
+    points = {name: seconds(at) for name, at in re.findall(r"^meas tran (\w+) find \S+ at=(\S+)$",
+                                                           text, re.M)}
+    return {"ton": seconds(parameters["ton"]), "tsw": seconds(parameters["tsw"]),
+            "period": 1 / seconds(frequency), "stop": seconds(stop), "windows": windows,
+            "points": points}
+
+
+def whole_periods(duration, period):
+    return abs(duration / period - round(duration / period)) < 1e-6
+
+
+def test_deck_windows_are_whole_tone_periods_in_phase_with_the_tone():
+    timing = deck_timing()
+    assert set(timing["windows"]) >= {"v0", "vr", "vt"}
+    for name, (start, end) in timing["windows"].items():
+        assert end > start, name
+        assert whole_periods(end - start, timing["period"]), name
+        if start >= timing["ton"]:
+            assert whole_periods(start - timing["ton"], timing["period"]), name
+
+
+def test_deck_windows_end_before_the_stop_time():
+    timing = deck_timing()
+    for name, (_, end) in timing["windows"].items():
+        assert end < timing["stop"], name
+    for name, at in timing["points"].items():
+        assert at < timing["stop"], name
+
+
+def test_deck_readings_in_their_settings_after_settling():
+    timing = deck_timing()
+    windows = timing["windows"]
+    assert windows["v0"][1] <= timing["ton"]
+    assert windows["vr"][0] - timing["ton"] >= SETTLING_AFTER_TONE
+    assert windows["vr"][1] <= timing["tsw"]
+    assert windows["vt"][0] - timing["tsw"] >= SETTLING_AFTER_SWITCH
+
+
+def test_deck_other_measures_share_the_reading_windows():
+    timing = deck_timing()
+    readings = {name: timing["windows"][name] for name in ("v0", "vr", "vt")}
+    for name, window in timing["windows"].items():
+        assert window in readings.values(), name
+    for name, at in timing["points"].items():
+        reading = readings[name.split("_")[0]]
+        assert at == reading[0 if name.endswith("_start") else 1], name

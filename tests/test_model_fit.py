@@ -5,21 +5,32 @@ import pytest
 
 from amplifiers import SWEEP, rapp_points
 from tauna.compression import compression_point
-from tauna.model_fit import (FitError, fit_compression, fit_input, fit_model, fit_noise, fit_shape,
-                             input_reflection, model_sweep, noise_figure_db, read_figure, read_noise_band,
-                             read_sparameters, read_sweep, section)
+from tauna.model_fit import (BOLTZMANN, F_REF, NOISE_SOURCES, T0, Z0, FitError, fit_compression, fit_input,
+                             fit_model, fit_noise, fit_output, fit_points, fit_response, fit_shape, gate_response,
+                             input_reflection, model_s21, model_sweep, noise_columns, noise_figure_db,
+                             output_impedance, output_reflection, output_transfer, read_figure, read_noise_band,
+                             read_sparameters, read_sweep, within)
 
 CASES = Path(__file__).parent / "cases"
 FREQ = np.linspace(2e9, 7e9, 101)
+NOISE_FREQ = np.linspace(2.5e9, 5.5e9, 61)
 INPUT = (1.1e-12, 3.3e-9, 2.1e-9, 0.52e-12, 68.0)
+OUTPUT = (140.0, 2.6e-9, 0.28e-12, 0.7e-12, 0.55e-9)
 SHAPE = (3.3e9, 1.2, 5.1e9, 0.9)
+NOISE = (2e-12, 8e-12, 0.13e-9)
+# Row 4 GHz of cases/model_sparameters.txt, every other 100 MHz of the extracted core at tt
+S21_CASE = -0.73811 + 3.19983j
+S22_CASE = 0.15550 + 0.043882j
+
+
+def amplifier_parameters(gain_db):
+    names = ("c_series", "l_shunt", "l_gate", "c_gate", "r_gate", "r_drain", "l_drain", "c_drain", "c_out", "l_out",
+             "f_first", "q_first", "f_second", "q_second")
+    return dict(zip(names, (*INPUT, *OUTPUT, *SHAPE))) | {"gain_db": gain_db, "f_ref": F_REF}
 
 
 def amplifier_s21(gain_db):
-    match = 1 + input_reflection(FREQ, *INPUT)
-    response = match * section(FREQ, SHAPE[0], SHAPE[1]) * section(FREQ, SHAPE[2], SHAPE[3])
-    at_ref = np.interp(4e9, FREQ, np.abs(response))
-    return response * 10 ** (gain_db / 20) / at_ref
+    return model_s21(FREQ, amplifier_parameters(gain_db))
 
 
 # COMPRESSION
@@ -87,41 +98,135 @@ def test_sweep_log_without_points():
         read_sweep("Circuit: compression\nngspice done\n")
 
 
-# S-PARAMETERS AND NOISE
+# FIT AND HELD-OUT POINTS
+def test_held_out_points():
+    # 4 GHz, where the locked row reads S21, and both band edges are held out; their neighbours are fitted
+    assert not fit_points([3.1e9, 4e9, 4.9e9]).any()
+    assert fit_points([3.15e9, 3.95e9, 4.05e9, 4.85e9]).all()
+    fitted = fit_points(FREQ)
+    assert fitted.sum() == 50 and not fitted[0] and fitted[1]
+    assert list(within([3.1e9 - 0.5, 3.05e9, 4.9e9 + 0.5, 4.95e9], (3.1e9, 4.9e9))) == [True, False, True, False]
+
+
+def scramble(values, where):
+    """values with the points in where moved far from where they were."""
+    values = np.array(values, dtype=complex if np.iscomplexobj(values) else float)
+    values[where] = values[where] * 1.7 + 0.3
+    return values
+
+
+def test_sparameter_fits_never_read_held_out_points():
+    s11, s21, s22 = input_reflection(FREQ, *INPUT), amplifier_s21(10.0), output_reflection(FREQ, *OUTPUT)
+    held = ~fit_points(FREQ)
+    assert fit_response(FREQ, *(scramble(value, held) for value in (s11, s21, s22))) == fit_response(
+        FREQ, s11, s21, s22)
+
+
+def test_noise_fit_never_reads_held_out_points():
+    points = rapp_points(10.6, -6.8, SWEEP)
+    s11, s21, s22 = input_reflection(FREQ, *INPUT), amplifier_s21(10.6), output_reflection(FREQ, *OUTPUT)
+    nf_db = noise_figure_db(NOISE_FREQ, INPUT, NOISE)
+    unread = ~(fit_points(NOISE_FREQ) & within(NOISE_FREQ, (3.1e9, 4.9e9)))
+    assert unread.sum() == 61 - 18
+    assert fit_model(points, FREQ, s11, s21, s22, NOISE_FREQ, scramble(nf_db, unread)) == fit_model(
+        points, FREQ, s11, s21, s22, NOISE_FREQ, nf_db)
+
+
+# S-PARAMETERS
 def test_input_network_is_recovered():
     network, error = fit_input(FREQ, input_reflection(FREQ, *INPUT))
     assert error < 1e-4
     assert network == pytest.approx(INPUT, rel=0.02)
 
 
+@pytest.mark.parametrize("network", [OUTPUT, (320.0, 2.95e-9, 0.3e-12, 0.58e-12, 0.5e-9),
+                                     (32.0, 2.95e-9, 0.3e-12, 0.58e-12, 0.5e-9)])
+def test_output_network_is_recovered(network):
+    # The drawn load, the same with Rshunt ten times too wide, and one in between
+    fitted, error = fit_output(FREQ, output_reflection(FREQ, *network))
+    assert error < 1e-4
+    assert fitted == pytest.approx(network, rel=0.02)
+
+
+def test_output_transfer_of_a_thevenin_source():
+    # A unit current into the drain drives the load through the series arm: the load's voltage is
+    # the current's open-circuit voltage across the tank divided by the loop's impedance
+    freq = np.array([3.1e9, 4e9, 4.9e9])
+    r_drain, l_drain, c_drain, c_out, l_out = OUTPUT
+    omega = 2 * np.pi * freq
+    tank = 1 / (1 / r_drain + 1 / (1j * omega * l_drain) + 1j * omega * c_drain)
+    for load in (25.0, 50.0, 100.0):
+        expected = tank * load / (output_impedance(freq, *OUTPUT) + load)
+        assert output_transfer(freq, *OUTPUT, load=load) == pytest.approx(expected, rel=1e-12)
+    assert output_impedance(freq, *OUTPUT) == pytest.approx(tank + 1 / (1j * omega * c_out) + 1j * omega * l_out)
+
+
+def test_gate_response_of_the_gate_branch_alone():
+    # With a short for the series capacitor and an open for the shunt inductor the port drives the
+    # gate branch alone: 2 Z / (Z + Z0) on the port, and that over Z through the capacitor
+    freq = np.array([3.1e9, 4e9, 4.9e9])
+    _, _, l_gate, c_gate, r_gate = INPUT
+    omega = 2 * np.pi * freq
+    branch = r_gate + 1j * omega * l_gate + 1 / (1j * omega * c_gate)
+    expected = 2 / (branch + Z0) / (1j * omega * c_gate)
+    assert gate_response(freq, 1e3, 1e3, l_gate, c_gate, r_gate) == pytest.approx(expected, rel=1e-5)
+
+
 def test_shape_is_recovered():
-    match = 1 + input_reflection(FREQ, *INPUT)
-    _, error = fit_shape(FREQ, amplifier_s21(10.0), match)
+    ports = gate_response(FREQ, *INPUT) * output_transfer(FREQ, *OUTPUT)
+    shape, error = fit_shape(FREQ, amplifier_s21(10.0), ports)
     assert error < 0.01
+    assert shape == pytest.approx(SHAPE, rel=0.02)
 
 
-def test_noise_voltage_and_current_are_recovered():
-    match = 1 + input_reflection(FREQ, *INPUT)
-    nf_db = noise_figure_db(match, 0.25e-9, 4e-12)
-    voltage, current, error = fit_noise(FREQ, nf_db, match)
-    assert voltage == pytest.approx(0.25e-9, rel=1e-6)
-    assert current == pytest.approx(4e-12, rel=1e-6)
+def test_model_s21_is_gain_db_at_f_ref():
+    s21 = model_s21(np.array([3.1e9, F_REF, 4.9e9]), amplifier_parameters(10.4))
+    assert 20 * np.log10(abs(s21[1])) == pytest.approx(10.4, abs=1e-12)
+    assert abs(s21[0]) != pytest.approx(abs(s21[1]), rel=1e-3)
+
+
+def test_response_is_recovered():
+    response = fit_response(FREQ, input_reflection(FREQ, *INPUT), amplifier_s21(10.0),
+                            output_reflection(FREQ, *OUTPUT))
+    assert response.input_network() == pytest.approx(INPUT, rel=0.02)
+    assert response.output_network() == pytest.approx(OUTPUT, rel=0.02)
+    assert response.shape() == pytest.approx(SHAPE, rel=0.02)
+    assert max(response.input_residual, response.output_residual, response.shape_residual_db) < 0.01
+
+
+# NOISE
+def test_noise_sources_are_recovered():
+    nf_db = noise_figure_db(FREQ, INPUT, NOISE)
+    sources, error = fit_noise(FREQ, nf_db, INPUT)
+    assert sources == pytest.approx(NOISE, rel=1e-6)
     assert error < 1e-9
 
 
-def test_noise_of_a_matched_port():
-    # A matched port halves the source's noise, so the series noise alone is (F - 1) kT0 50
+def test_noise_laws():
+    # The port's current adds in^2 Z0 / 4kT0 at every frequency; the tee's the same once its series
+    # capacitor is a short; the gate's voltage adds vg^2 / (kT0 Z0 |gate response|^2)
+    kt = BOLTZMANN * T0
+    columns = noise_columns(FREQ, INPUT)
+    assert columns[:, 0] == pytest.approx(Z0 / (4 * kt))
+    assert noise_columns(FREQ, (1e3, *INPUT[1:]))[:, 1] == pytest.approx(Z0 / (4 * kt), rel=1e-6)
+    assert np.all(np.diff(columns[:, 1]) < 0)
+    assert columns[:, 2] == pytest.approx(1 / (kt * Z0 * np.abs(gate_response(FREQ, *INPUT)) ** 2))
+
+
+def test_noise_of_the_port_current_alone():
     nf_db = np.full(4, 3.0)
-    voltage, current, _ = fit_noise(np.array([3e9, 3.5e9, 4e9, 4.5e9]), nf_db, np.ones(4))
-    assert voltage ** 2 + current ** 2 * 50 ** 2 / 4 == pytest.approx((10 ** 0.3 - 1) * 1.380649e-23 * 290 * 50,
-                                                                       rel=1e-6)
+    sources, _ = fit_noise(np.array([3e9, 3.5e9, 4e9, 4.5e9]), nf_db, (1e3, *INPUT[1:]))
+    # With the series capacitor a short the port and tee currents share one law; their sum is fixed
+    current = np.hypot(sources[0], sources[1])
+    assert current ** 2 * Z0 / (4 * BOLTZMANN * T0) == pytest.approx(10 ** 0.3 - 1, rel=1e-6)
 
 
-def test_noise_that_falls_with_the_match_is_not_negative():
-    # A figure that rises where the match is best would need a negative voltage: the current alone is fitted
-    match = 1 + input_reflection(FREQ, *INPUT)
-    voltage, current, error = fit_noise(FREQ, 3 - 2 * np.log10(np.abs(match)), match)
-    assert voltage >= 0 and current >= 0
+def test_noise_that_no_source_follows_is_not_negative():
+    # F - 1 that falls as the gate's law rises would need a negative square for the gate: none is negative
+    gate = noise_columns(FREQ, INPUT)[:, 2]
+    nf_db = 10 * np.log10(2 - 0.5 * gate / gate.max())
+    sources, error = fit_noise(FREQ, nf_db, INPUT)
+    assert min(sources) >= 0
     assert error > 0
 
 
@@ -133,20 +238,30 @@ def test_noise_table():
 
 
 def test_whole_fit():
-    band = (FREQ >= 3.1e9) & (FREQ <= 4.9e9)
-    nf_db = noise_figure_db(1 + input_reflection(FREQ[band], *INPUT), 0.3e-9, 3e-12)
-    fit = fit_model(rapp_points(10.6, -6.8, SWEEP), FREQ, input_reflection(FREQ, *INPUT),
-                    amplifier_s21(10.6), FREQ[band], nf_db)
+    nf_db = noise_figure_db(NOISE_FREQ, INPUT, NOISE)
+    fit = fit_model(rapp_points(10.6, -6.8, SWEEP), FREQ, input_reflection(FREQ, *INPUT), amplifier_s21(10.6),
+                    output_reflection(FREQ, *OUTPUT), NOISE_FREQ, nf_db)
     assert fit.gain_db == pytest.approx(10.6, abs=0.1)
     assert fit.ip1db_dbm == pytest.approx(-6.8, abs=0.1)
-    assert fit.noise_error_db < 0.01
-    assert fit.model_card().startswith(".model tauna_fit tauna gain_db=")
+    assert fit.noise_residual_db < 0.01
+    assert [fit.parameters()[name] for name in NOISE_SOURCES] == pytest.approx(NOISE, rel=0.05)
+    card = fit.model_card()
+    assert card.startswith(".model tauna_fit tauna gain_db=")
+    assert " r_drain=" in card and " noise_gate=" in card and " r_out=" not in card
 
 
 def test_sparameter_table():
-    freq, s11, s21 = read_sparameters((CASES / "model_sparameters.txt").read_text())
+    freq, s11, s21, s22 = read_sparameters((CASES / "model_sparameters.txt").read_text())
     assert len(freq) == 11
-    assert s21[5] == pytest.approx(3.3444 - 0.18737j, abs=1e-4)
+    assert freq[5] == pytest.approx(4e9)
+    assert s21[5] == pytest.approx(S21_CASE, abs=1e-4)
+    assert s22[5] == pytest.approx(S22_CASE, abs=1e-4)
+
+
+def test_sparameter_table_of_the_old_columns():
+    text = "\n".join(" ".join(line.split()[:5]) for line in (CASES / "model_sparameters.txt").read_text().splitlines())
+    with pytest.raises(FitError, match="header"):
+        read_sparameters(text)
 
 
 def test_garbled_sparameter_table():

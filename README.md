@@ -159,7 +159,7 @@ in `signoff/pending`, which `make check` prints.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, builds the decoder netlist, draws the core and runs every bench at tt |
+| `make` | installs the Python packages, builds the decoder netlist, draws the core and runs every bench at tt, side by side on the machine's cores |
 | `make check` | draws the core, runs the pytest tests and our own layout-rule measurement, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws tauna_core into `build/layout/tauna_core.gds` |
 | `make layout-rules` | measures LU.b and the wide-metal spacing on the drawn core |
