@@ -208,24 +208,33 @@ Model
 
 models/tauna.va is a two-port Verilog-A model for system simulation, compiled by
 OpenVAF (``make build/tauna.osdi``). It holds the input match as a series C, a shunt
-L and a series RLC gate branch; the gain at 4 GHz with two band-pass sections for the
-response near the band; a compressive law at the output, v_sat tanh(u + knee u^3) of
-the small-signal amplitude u at the load over v_sat; and an input-referred noise
-voltage in series with the port voltage and an uncorrelated noise current into the
-port. The output is a 50 ohm source with no path back to the input, so S22 and S12
-are not modelled, and the law is memoryless, so the model has no AM-PM.
+L and a series RLC gate branch; a compressive law on the voltage across the gate
+branch's C, v_sat tanh(u + knee u^3) with u scaled to the amplitude at a 50 ohm load at
+4 GHz; two band-pass sections; and an output network of a parallel R, L and C driven
+by the signal current, then a series C and L to the pin. Its noise is a current into
+the port, a current into the tee node and a voltage added to the gate's, uncorrelated.
+There is no path from the output back to the input, so S12 is zero, and the law is
+memoryless, so the model has no AM-PM.
 
-The model bench fits it at each corner from the extracted core's power sweep at
-4 GHz, its S-parameters from 2 to 7 GHz and its .noise from 3.1 to 4.9 GHz. gain_db
-comes from the small-signal end of the power sweep, not from the S21 that the model
-is then compared with. v_sat and knee are fitted by least squares over every sweep
-point compressed by up to about 3 dB, not forced through the transistors' 1 dB
-point, and the noise voltage and current by least squares on the noise figure across
-the band. The model's own runs are then set against the transistors' where the fit
-did not force them to agree: its 1 dB point (within 1 dB), its S21 across the band
-(within 0.5 dB) and its noise figure across the band (within 0.3 dB), own rows at
-every corner in the table above. The fit at tt (``make iip3`` on the tree of commit
-2e8494c, its first step):
+The model serves a 50 ohm source and loads up to VSWR 2 in the band. Its gain into 25
+and 100 ohm at 4 GHz is an own row at every corner (within 0.5 dB of the transistors'),
+and its S22 follows the transistors' within 0.016 on the band's compared points, so the
+gain into any load on the VSWR 2 circle moves at most 0.045 dB differently from theirs
+(design notes, the model compared where it was not fitted).
+Its S22 was fitted from 2.5 to 5.5 GHz only.
+
+The model bench fits it at each corner on the extracted core. gain_db, v_sat and knee
+come from the power sweep at 4 GHz, by least squares over every point compressed by up
+to about 3.5 dB. The input network is fitted to S11 from 2.5 to 5.5 GHz, the output
+network to S22 over the same span, the band shape to S21 from 2 to 7 GHz and the noise
+sources to the noise figure from 3.1 to 4.9 GHz. Each of these reads only the odd
+multiples of 50 MHz. The model's own runs are compared with the transistors' on the
+points 100 MHz apart between them, which no fit read: its S21 across the band (within
+0.5 dB), its noise figure across the band and from 2.5 to 3.0 and 5.0 to 5.5 GHz (within
+0.3 dB), and its 1 dB point at 3.1 and 4.9 GHz against short transistor sweeps there
+(within 1 dB). Its 1 dB point at 4 GHz is read from the sweep that the law was fitted
+to, so that row is a fit residual. The fit at tt (``make iip3`` on the tree of commit
+130c95b, its first step):
 
 .. list-table::
    :header-rows: 1
@@ -234,32 +243,38 @@ every corner in the table above. The fit at tt (``make iip3`` on the tree of com
      - Value
      - Meaning
    * - gain_db
-     - 10.664
+     - 10.321
      - S21 at 4 GHz
    * - v_sat, knee
-     - 0.542 V, 0.212
-     - limit of the output amplitude into 50 ohm, and the knee of the law
+     - 0.544 V, 0.218
+     - limit of the amplitude at a 50 ohm load at 4 GHz, and the knee of the law
    * - c_series, l_shunt
-     - 1.084 pF, 5.098 nH
+     - 0.935 pF, 4.634 nH
      - input network
    * - l_gate, c_gate, r_gate
-     - 2.284 nH, 0.664 pF, 65.3 ohm
+     - 2.035 nH, 0.808 pF, 63.7 ohm
      - gate branch
    * - f_first, q_first
-     - 2.625 GHz, 0.95
+     - 7.362 GHz, 1.15
      - first band-pass section
    * - f_second, q_second
-     - 5.124 GHz, 1.25
+     - 2.655 GHz, 0.69
      - second band-pass section
-   * - noise_voltage, noise_current
-     - 0.126 nV/rtHz, 11.0 pA/rtHz
-     - input-referred noise
+   * - r_drain, l_drain, c_drain
+     - 113.3 ohm, 2.704 nH, 0.305 pF
+     - output network, at the drain
+   * - c_out, l_out
+     - 0.609 pF, 0.610 nH
+     - output network, in series to the pin
+   * - noise_current, noise_tee, noise_gate
+     - 0, 8.61 pA/rtHz, 0.136 nV/rtHz
+     - noise sources
 
-The fit's errors against the extracted core at tt, in the same run, are 0.0066 rms
-on complex S11 from 2.5 to 5.5 GHz, 0.14 dB rms on the S21 shape from 2 to 7 GHz,
-0.019 dB rms on the output power up to about 3 dB of compression and at most 0.09 dB
-on the noise figure from 3.1 to 4.9 GHz. The model's 1 dB point is -6.33 dBm (model)
-against the transistors' -6.43 dBm (extracted).
+The fit residuals at tt, in the same run, are 0.0045 rms on complex S11, 0.0088 rms
+on complex S22, 0.035 dB rms on the S21 shape, 0.019 dB rms on the output power up to
+about 3.5 dB of compression and at most 0.043 dB on the noise figure. The model's 1 dB
+point at 4 GHz is -5.89 dBm against the transistors' -6.00 dBm, and at 3.1 and 4.9 GHz
+-7.87 and -4.18 dBm against -7.53 and -4.30 dBm.
 
 Third-order intercept at tt, with tones at 3.95 and 4.05 GHz and -30, -25 and
 -20 dBm each, read from the spectrum of the output:
@@ -274,17 +289,17 @@ Third-order intercept at tt, with tones at 3.95 and 4.05 GHz and -30, -25 and
      - Slopes
    * - model, fitted on the extracted core
      - ``make iip3``
-     - 4.19
-     - 4.35 to 3.97
-     - 0.991, 3.067
+     - 4.81
+     - 5.00 to 4.55
+     - 0.992, 3.081
    * - transistors, extracted core
      - ``make iip3-transistors``
-     - 4.84
-     - 5.15 to 4.39
-     - 0.992, 3.143
+     - 5.39
+     - 5.68 to 4.97
+     - 0.993, 3.136
 
-Both on the tree of commit 2e8494c; the transistors' run uses the header and netlist
-of the model bench's tt run that the model was fitted in. The model's IP3 is 0.65 dB
+Both on the tree of commit 130c95b; the transistors' run uses the header and netlist
+of the model bench's tt run that the model was fitted in. The model's IP3 is 0.58 dB
 below the transistors'. Neither is part of CI.
 
 Layout

@@ -1164,9 +1164,9 @@ The datasheet gave tin, tm0, tm1, vdet, imon and iref a bond wire each, which no
 had. tin carries the 4 GHz tester tone. The package subcircuit now bonds every pin with
 1 nH, and tin's 80 fF pad moved into it with the others. The top level also carries
 10 fF on tee, gate, vb, drain and peak for the runs of about 100 um of 10 um TopMetal2 to
-the spirals beside the core. Both are in the first row of the table above. The
-calibration of the loopback was taken again after the change, since the tone now passes a
-wire.
+the spirals beside the core. Both are in the first row of the table above. The tone
+now passes a wire, and K was taken again once the loopback windows had changed as well
+(``make calibrate`` on commit 130c95b): 2.756 dB against 2.721 dB.
 
 Stability swept past the gain
 -----------------------------
@@ -1231,3 +1231,142 @@ would draw current when idle, and a PMOS pull-up on follower_low did not remove 
 The benches now start the operating point with gmin stepping (``.option noopiter``).
 ``signoff sim`` of sparam, power, noise and monitor at tt gave the same figures to the
 last printed digit with and without the option, and no warning with it.
+
+The model compared where it was not fitted
+------------------------------------------
+
+The model's comparison rows read the same points that its fits had read, so a row
+such as model_nf_band could only repeat the fit's own residual. The fits now read
+the odd multiples of 50 MHz (3.15, 3.25 GHz and so on) and the comparisons the points
+100 MHz apart between them (3.1, 3.2 ... 4.9 GHz, 4 GHz among them). The noise figure is
+also compared from 2.5 to 3.0 and 5.0 to 5.5 GHz, outside the band that its fit
+reads. What a fit did read is printed as a fit residual under a name that says so.
+
+Three changes to the model came with it.
+
+- The output is no longer a fixed 50 ohm source. A drain current drives a parallel R,
+  L and C and then a series C and L to the pin, like Rshunt, Lload and C2 with the
+  output wire, and that network is fitted to the transistors' S22. The S-parameter
+  decks of both the model and the transistors then run .ac at 4 GHz with port 2 set to
+  25 and 100 ohm (VSWR 2 either side), and the bench refuses a load case that differs
+  by more than 0.01 dB from the gain that the same run's S21 and S22 give.
+- The compressive law acts at the gate, ahead of the band shape and the output
+  network. The transistors' input 1 dB point moves with frequency much more than S21
+  does: at tt it is -7.53 dBm at 3.1 GHz, -6.00 dBm at 4 GHz and -4.30 dBm at 4.9 GHz,
+  while S21 is 10.44, 10.33 and 9.05 dB. A law on the output amplitude would move the
+  1 dB point only with S21, so it would read about -6.1 dBm at 3.1 GHz, some 1.4 dB
+  away from the transistors (worked from these figures, not run). M1's gate swing
+  follows the input network's voltage gain, which is highest low in the band.
+- The noise has three uncorrelated sources, a current into the port, a current into
+  the tee node (the shunt inductor's loss and the bias network) and a voltage added to
+  the gate's. Each has its own frequency law through the fitted input network. At all
+  four corners the fit leaves the port current at zero.
+
+Each corner's figures (``signoff sim signoff/tauna.toml model model_small_signal
+--samples 0 -j 2`` on the working tree that became commit 130c95b, extracted core;
+differences are the model's less the transistors', in dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 dB point at 3.1 and 4.9 GHz
+     - 1 dB point at 4 GHz (fit residual)
+     - S21 in band
+     - NF in band
+     - NF outside
+     - gain into 25 ohm
+     - gain into 100 ohm
+   * - tt
+     - -0.34
+     - 0.11
+     - 0.043
+     - -0.052
+     - -0.207
+     - -0.026
+     - 0.016
+   * - ss_hot
+     - 0.23
+     - 0.05
+     - 0.048
+     - -0.062
+     - -0.240
+     - -0.028
+     - 0.019
+   * - ss_cold
+     - 0.34
+     - 0.03
+     - -0.053
+     - -0.043
+     - -0.168
+     - -0.030
+     - 0.021
+   * - ff_cold
+     - -0.74
+     - 0.16
+     - 0.039
+     - -0.042
+     - -0.188
+     - -0.025
+     - 0.016
+
+The largest miss is the 1 dB point at 3.1 GHz at ff_cold, -8.04 dBm against -7.30 dBm.
+The model's S22 is within 0.016 of the transistors' on the held-out points in band,
+which moves the gain into any load on the VSWR 2 circle by at most 0.045 dB more than
+the transistors' gain moves.
+
+The law's two edge sweeps are short: -30 dBm and three levels 3 dB apart that bracket
+the transistors' 1 dB point by at least 1.5 dB at every corner. The 4 GHz sweep went
+from 16 levels of 4 ns to 10 levels of 3 ns, dropping 0 dBm (4.0 to 4.6 dB compressed,
+past what the law's fit reads). On the four corners its levels moved by 0.003 dB at
+most and the transistors' 1 dB point by 0.007 dB at most (the model bench of commit
+fb480e6 against that of the working tree above, same command).
+
+model_s21_min and the load-slip fault now read a light bench, model_small_signal. It
+takes the small-signal gain from a transient at -30 dBm and the S-parameters, refits
+the response and runs the model's own S-parameters. Its gain_db is 0.003 to 0.004 dB
+below the full bench's, which takes the fitted law's small-signal end. The four corners
+took 23 s of CPU with the slip planted,
+against 310 s for the full model bench at the four corners on commit fb480e6. With the
+slip the model's lowest S21 in band read 1.73 dB (ff_cold) to 2.46 dB, so
+model_s21_min still fails at every corner.
+
+Loopback windows of 8 tone periods
+----------------------------------
+
+The loopback transients were the longest runs of CI. The tone now starts at 3 ns and
+the switch at 110 ns, each reading averages 2 ns (8 periods), and the run stops at
+258 ns instead of 320 ns. We measured the settling on decks that signoff had written
+for the new bench (ngspice alone, switch moved to 250 ns, run to 450 ns, vdet averaged
+over one period):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled to 1% of Vr - V0 after the tone (ns)
+     - Settled to 1% of Vr - V0 after the switch (ns)
+     - Reading 105 ns after the tone, against settled
+   * - tt
+     - 88.7
+     - 121.6
+     - -0.38%
+   * - ss_hot
+     - 100.1
+     - 135.4
+     - -0.75%
+   * - ss_cold
+     - 101.4
+     - 81.5
+     - -0.80%
+
+Vr is read from 105 ns after the tone and Vt from 145 ns after the switch, and
+tests/test_loopback.py holds the deck's windows to those settling times.
+Against the 320 ns bench (``signoff sim signoff/tauna.toml loopback --corner CORNER
+-j 1``, eight runs at once, on commit fb480e6 and on it with the new windows), the
+readings moved by 0.38% at most (Vr - V0 at ss_hot), the rfin and rfout amplitudes by
+0.02% and the loopback error by 0.02 dB at most, at tt, ss_hot, ss_cold and the first
+two mismatch samples. One run took 148 s of CPU against 170 s, for 27,037 time points
+against 33,471 at tt. The step is set by the truncation error and not by the 10 ps
+limit: with a 25 ps limit a tt run took 163 s and moved Vr - V0 by 1.7%, and a 1 Tohm
+shunt on every node changed neither the time points nor the CPU time.

@@ -343,3 +343,146 @@ before the fixes, unless marked.
      - LVS of the drawn core, and the planted fault of a copied M4 finger, which
        LVS still refuses. The models carry no stress terms, so the monitor's
        mismatch row cannot show the gain.
+
+The stage on two inductor laws, and the plan for protection and a gain step
+---------------------------------------------------------------------------
+
+The landed design was read again with its CI logs, and the review's own decks moved
+the package and the inductors' loss beyond what the benches stated. Figures in the
+failing cases are extracted, on the stage as it was before the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - serious
+     - The model's comparison rows read the points that its fits had read. The noise
+       figure was fitted on the 37 points from 3.1 to 4.9 GHz and compared on the
+       same 37, so nf_band_error_db was -0.0738 at ff_cold where the fit's own
+       residual was 0.0738. The band shape and the law were compared where they were
+       fitted.
+     - The fits read the odd multiples of 50 MHz and the comparisons the points
+       100 MHz apart between them. The noise is also compared from 2.5 to 3.0 and
+       5.0 to 5.5 GHz. The law is fitted at 4 GHz alone and its 1 dB point compared
+       at 3.1 and 4.9 GHz against short transistor sweeps there. What a fit read is
+       named a fit residual.
+     - Own rows model_s21_band, model_nf_band, model_nf_outside, model_ip1db and
+       model_ip1db_fit_residual at every corner; the tests of the held-out points in
+       tests/test_model_fit.py; design notes, the model compared where it was not
+       fitted.
+   * - Q2
+     - serious
+     - The model's output was a fixed 50 ohm source against the transistors' S22 of
+       about 0.35, so into a VSWR 2 load the two gains could differ by about 1 dB.
+     - An output network (parallel R, L, C and series C, L) fitted to the
+       transistors' S22. The datasheet states the loads that the model serves.
+     - Own rows model_gain_25ohm and model_gain_100ohm at every corner, from .ac load
+       cases in the same S-parameter runs.
+   * - Q3
+     - serious
+     - K and the flatness rested on the inductors' 4 GHz loss held down to DC. With a
+       constant Q of 10 and vss on one down-bond, K fell to 1.05 at 1.86 GHz
+       (ss_cold) and the ripple grew to 3.43 dB.
+     - A second loss law, a Q near 10 from 10 MHz to 20 GHz as a fitted R-L network,
+       chosen by one parameter through the whole IP. Lb's cold end returns through
+       30 ohm, Lg is 2.6 nH and Lload 2.95 nH.
+     - Own rows stability_k_constant_q, stability_k_margin,
+       stability_k_margin_constant_q, s21_constant_q, s11_constant_q and
+       s21_ripple_constant_q at every corner; design notes, inductors on a
+       constant-Q law.
+   * - Q4
+     - serious
+     - A clean clone's .ci/run took 33 minutes. The 24 loopback transients took three
+       quarters of the spec stage's CPU, and the load-slip fault reran the whole
+       model bench at every corner.
+     - Loopback windows of 8 tone periods on shorter settling, a light model bench
+       for model_s21_min and its fault, and the typical benches side by side in
+       ``make``.
+     - .ci/run on a clean clone, timed; design notes, loopback windows of 8 tone
+       periods and CI time on eight cores.
+   * - Q5
+     - minor
+     - The datasheet gave tin, tm0, tm1, vdet, imon and iref a bond wire that no
+       bench had.
+     - Every pin is bonded in the package subcircuit.
+     - The loopback and injection benches; design notes, every pin bonded.
+   * - Q6
+     - minor
+     - K's lowest value sat at the 20 GHz end of the sweep and was still falling.
+     - The sweep runs to 80 GHz. K tends to 1 there as the two-port becomes a
+       lossless passive network, and own rows ask for 1.1 up to 20 GHz.
+     - Rows stability_k and stability_k_margin; design notes, stability swept past
+       the gain.
+   * - Q7
+     - minor
+     - The no_lb_bypass patch applied only with fuzz, largest() and in_band() had no
+       test with unequal values in both orders, every deck logged a vmax warning
+       from the follower's bias pair, and no wire load sat between the core and the
+       off-core inductors.
+     - The patch rebuilt for the present bias, tests of both functions, the
+       operating point started with gmin stepping, and 10 fF on each net to the
+       spirals.
+     - The faults check's patch log; tests/test_model_bench.py; the deck logs;
+       design notes, warnings from the follower's bias pair.
+
+The plan's protection and gain step were reviewed before any design work on them.
+They are rows of the plan, not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - serious
+     - A 2 kV zap from vdd to vss peaks at 1.22 A after 18 ns. With a 100 ns trigger
+       the clamp lets go before the 100 pF has discharged, and vdd reaches 7.45 V
+       at 594 ns. A 1 us trigger holds 1.95 V but draws 0.65 A on a 1 us supply
+       ramp at ff_cold.
+     - The clamp row reads the highest vdd to vss voltage over the whole discharge,
+       to 1.5 us. The trigger lasts about 1 us with the fastest supply ramp stated
+       as 20 us, or holds once fired. The ramp gets its own row.
+     - Planned: the HBM bench's vdd zap and a power-up ramp deck at every corner.
+   * - E2
+     - serious
+     - The kit's ESD diodes carry 5.7 and 8.3 ohm, so a zap on rfin leaves +12.3 V
+       on the pad and across the reference tap's switch. The other taps, S_inj, the
+       pull-downs and the monitor see the same.
+     - A row on the highest voltage across any device behind each zapped pad, at the
+       oxide limit. A series rppd and a second small pair of diodes ahead of every
+       switch and pull-down that a pad reaches.
+     - Planned: the HBM bench's pin zaps, with the tap transfer and rfin amplitude
+       rows run again.
+   * - E3
+     - serious
+     - A steering device of 3 x M2 from casc to vdd steps S21 by 10.6 dB but takes
+       the low-gain S11 to -7.78 dB against -7 dB, and moves S11 at 4 GHz by 0.14.
+     - The steering device is sized in packaged runs at every corner before it is
+       drawn, with the low-gain S11 row and the S11 shift in the low-gain loopback
+       budget, and its gate on a decoupled node of its own.
+     - Planned: the gain-step and low-gain S11 rows at every corner, and S21 and NF
+       in high gain against the stage without the steering.
+   * - E4
+     - serious
+     - The low-gain loopback at every corner and sample would add about 20 minutes to
+       CI, and ten pins of four zaps on the extracted core 60 to 100 CPU-minutes.
+     - HBM zaps on a deck of the protection, the clamp, the decap and the devices at
+       each pad, at tt, with every zap as a make target. The low-gain loopback at tt
+       and ss_cold without mismatch samples.
+     - Planned: .ci/run on a clean clone, timed.
+   * - E5
+     - serious
+     - A gain change that settles in 100 ns spills into the next MB-OFDM symbol.
+     - The gain pin may switch between symbols, and S21 settles within 0.5 dB 60 ns
+       after the edge (a gate line of about 11 ns).
+     - Planned: a gain-change transient at tt with a 4 GHz tone.
