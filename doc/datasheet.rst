@@ -157,14 +157,14 @@ rfout in 50 ohm, and reads vdet three times:
 - Vr in the reference setting with the tone on,
 - Vt in the through setting with the tone on.
 
-The gain is G = 10 log10((Vt - V0) / (Vr - V0)) + K with K = 2.721 dB
+The gain is G = 10 log10((Vt - V0) / (Vr - V0)) + K with K = 2.756 dB
 (tauna/calibration.toml, derived at tt on the extracted core in the package by
-``make calibrate`` on commit e934a7b). The detector's law and
+``make calibrate`` on commit 130c95b). The detector's law and
 the coupling cancel in the ratio. Each reading must be taken after vdet settles, at
-least 115 ns after the tone starts and 165 ns after the switch to the through
-setting on chip, which the slowest corners need with about 15% to spare (extracted,
-design notes). A tester's own settling is far longer. Vr - V0 reads 1.27 to 3.26 mV
-and Vt - V0 7.8 to 19.7 mV over the four corners (extracted, the run named at the
+least 105 ns after the tone starts and 145 ns after the switch to the through
+setting on chip. The slowest corners settle to 1% of Vr - V0 in 101 and 135 ns
+(extracted, design notes). A tester's own settling is far longer. Vr - V0 reads 1.29 to 3.37 mV
+and Vt - V0 7.3 to 18.6 mV over the four corners (extracted, the run named at the
 head of the electrical table), and down to 1.01 and 5.58 mV at fast transistors,
 85 C and 1.14 V (extracted, doc/crossings.rst).
 

@@ -1370,3 +1370,44 @@ two mismatch samples. One run took 148 s of CPU against 170 s, for 27,037 time p
 against 33,471 at tt. The step is set by the truncation error and not by the 10 ps
 limit: with a 25 ps limit a tt run took 163 s and moved Vr - V0 by 1.7%, and a 1 Tohm
 shunt on every node changed neither the time points nor the CPU time.
+
+CI time on eight cores
+----------------------
+
+``.ci/run`` of commit 8ad7bce in a fresh clone with an empty HOME, nothing else of ours
+running, passed in 782 s on 8 cores, with SIGNOFF PASS on both configurations. Its
+processes took 5232 s of user and 52 s of system CPU time (``/usr/bin/time -v``), 88
+CPU-minutes, against about 224 CPU-minutes and 33 minutes that the review found for a
+clone of commit bfb9187. The stages,
+from the times of the files that each one wrote:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall time (s)
+   * - packages, decoder netlist and model
+     - 6
+   * - drawing the core
+     - 1
+   * - pytest and the layout-rule script
+     - 22
+   * - both configurations side by side
+     - 753
+   * - of which the spec check of tauna
+     - 732
+   * - of which the faults check of tauna
+     - 20
+   * - of which the checks of tauna_core
+     - 65
+
+CPU time was taken for the whole run only. The loopback bench is still the longest
+run: 24 transients of about 150 s of CPU each when eight run at once (loopback
+windows above), some 60 CPU-minutes, two thirds of the whole. The load-slip fault now runs the light model bench, 23 s of CPU over the four
+corners. We did not find why that clone took 224 CPU-minutes. The loopback
+windows (22 s of CPU a run) and the light bench (about 290 s over the four corners)
+account for about 14 of them, and the rest was not repeated on that commit.
+
+``make typical``, which ``make`` runs, now starts the benches side by side, the
+loopback and the model bench first. In the same clone it took 141 s of wall time and
+367 s of CPU, against about 115 s for the loopback bench alone.
