@@ -178,7 +178,7 @@ DC returns on rfin and rfout
 ----------------------------
 
 rfin and rfout now return to vss through 4.7 kohm of rppd (0.5 by 9 um). The cost
-and the gain in |delta| were taken from the noise and stability benches with and
+and the gain in \|delta\| were taken from the noise and stability benches with and
 without the two resistors, in a scratch copy of the tree, at each corner with
 ``signoff sim``.
 
@@ -981,7 +981,7 @@ that.
   can, and its 1 dB point comes out 0.4 to 0.6 dB low; tests/test_model_fit.py keeps
   that case as a listed miss.
 - One noise voltage could not follow the noise figure across the band. In series
-  with the port voltage it adds vn^2 / (k T0 Z0 |1 + S11|^2) to F - 1, which follows
+  with the port voltage it adds vn^2 / (k T0 Z0 \|1 + S11\|^2) to F - 1, which follows
   the input match, so the model's figure rose from 1.19 dB at 3.1 GHz to 1.85 dB at
   4.9 GHz while the transistors' .noise is U-shaped, 1.63 dB at 3.1 GHz, 1.56 dB near
   3.7 GHz and 1.75 dB at 4.9 GHz: 0.44 dB apart at 3.1 GHz (model against extracted
