@@ -249,32 +249,45 @@ def gate_response(freq, c_series, l_shunt, l_gate, c_gate, r_gate):
     return port * tee / impedance / gate / (1j * omega * c_gate)
 
 
-def fit_input(freq, s11):
-    used = within(freq, INPUT_BAND) & fit_points(freq)
+def fit_reflection(freq, target, band, reflection, starts):
+    """A network's values by least squares on the complex reflection, at the fit points of band.
+
+    The fit has local minima, so it starts from each of starts and keeps the best.
+    """
+    used = within(freq, band) & fit_points(freq)
     if used.sum() < 6:
-        raise FitError("fewer than 6 S-parameter fit points from 2.5 to 5.5 GHz")
-    freq, s11 = freq[used], s11[used]
+        raise FitError(f"fewer than 6 S-parameter fit points from {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
+    freq, target = freq[used], target[used]
 
     def residual(logs):
-        model = input_reflection(freq, *np.exp(logs))
-        return np.concatenate([(model - s11).real, (model - s11).imag])
+        model = reflection(freq, *np.exp(logs))
+        return np.concatenate([(model - target).real, (model - target).imag])
 
-    # The drawn values and a lower-Q set as starts, since the fit has local minima
     best = None
-    for start in ((1.35e-12, 3.8e-9, 3.5e-9, 0.35e-12, 50.0), (1e-12, 2e-9, 2e-9, 1e-12, 50.0)):
+    for start in starts:
         point, error = least_squares(residual, np.log(start))
         if best is None or error < best[1]:
             best = (point, error)
     return tuple(float(value) for value in np.exp(best[0])), best[1]
 
 
+def fit_input(freq, s11):
+    # The drawn values and a lower-Q set
+    return fit_reflection(freq, s11, INPUT_BAND, input_reflection,
+                          ((1.35e-12, 3.8e-9, 3.5e-9, 0.35e-12, 50.0), (1e-12, 2e-9, 2e-9, 1e-12, 50.0)))
+
+
 # OUTPUT MATCH
 # The drain as a parallel R, L and C to ground, then a series C and L to the pin, like the
 # transistors' Rshunt, Lload and C2 with the output bond wire
+def drain_impedance(freq, r_drain, l_drain, c_drain):
+    omega = 2 * np.pi * np.asarray(freq)
+    return 1 / (1 / r_drain + 1 / (1j * omega * l_drain) + 1j * omega * c_drain)
+
+
 def output_impedance(freq, r_drain, l_drain, c_drain, c_out, l_out):
     omega = 2 * np.pi * np.asarray(freq)
-    drain = 1 / (1 / r_drain + 1 / (1j * omega * l_drain) + 1j * omega * c_drain)
-    return drain + 1 / (1j * omega * c_out) + 1j * omega * l_out
+    return drain_impedance(freq, r_drain, l_drain, c_drain) + 1 / (1j * omega * c_out) + 1j * omega * l_out
 
 
 def output_reflection(freq, *network):
@@ -284,29 +297,15 @@ def output_reflection(freq, *network):
 
 def output_transfer(freq, r_drain, l_drain, c_drain, c_out, l_out, load=Z0):
     """Voltage on the load for a unit current into the drain."""
-    omega = 2 * np.pi * np.asarray(freq)
-    drain = 1 / (1 / r_drain + 1 / (1j * omega * l_drain) + 1j * omega * c_drain)
-    return drain * load / (drain + 1 / (1j * omega * c_out) + 1j * omega * l_out + load)
+    drain = drain_impedance(freq, r_drain, l_drain, c_drain)
+    return drain * load / (output_impedance(freq, r_drain, l_drain, c_drain, c_out, l_out) + load)
 
 
 def fit_output(freq, s22):
-    used = within(freq, OUTPUT_BAND) & fit_points(freq)
-    if used.sum() < 6:
-        raise FitError("fewer than 6 S-parameter fit points from 2.5 to 5.5 GHz")
-    freq, s22 = freq[used], s22[used]
-
-    def residual(logs):
-        model = output_reflection(freq, *np.exp(logs))
-        return np.concatenate([(model - s22).real, (model - s22).imag])
-
     # The drawn values, and a drain of a tenth the resistance for a load that has slipped
-    best = None
-    for start in ((300.0, 2.9e-9, 0.3e-12, 0.58e-12, 0.5e-9), (30.0, 2.9e-9, 0.3e-12, 0.58e-12, 0.5e-9),
-                  (100.0, 2e-9, 0.5e-12, 1e-12, 1e-9)):
-        point, error = least_squares(residual, np.log(start))
-        if best is None or error < best[1]:
-            best = (point, error)
-    return tuple(float(value) for value in np.exp(best[0])), best[1]
+    return fit_reflection(freq, s22, OUTPUT_BAND, output_reflection,
+                          ((300.0, 2.9e-9, 0.3e-12, 0.58e-12, 0.5e-9), (30.0, 2.9e-9, 0.3e-12, 0.58e-12, 0.5e-9),
+                           (100.0, 2e-9, 0.5e-12, 1e-12, 1e-9)))
 
 
 # FREQUENCY SHAPE
