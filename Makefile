@@ -1,7 +1,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise stability model model_small_signal power function function_open monitor isolation loading injection loopback
+BENCHES := sparam noise stability model model_small_signal power function function_open monitor isolation loading injection loopback \
+	hbm_vdd powerup
 
 .DEFAULT_GOAL := all
 
@@ -9,7 +10,7 @@ include mk/decoder.mk
 include mk/layout.mk
 
 .PHONY: all deps netlists gmid typical calibrate crossings check test layout-rules signoff datasheet logic flow iip3 iip3-fit \
-	iip3-transistors clean
+	iip3-transistors hbm clean
 
 all: deps netlists layout gmid typical
 
@@ -108,6 +109,17 @@ check: deps netlists layout test layout-rules signoff
 
 clean:
 	rm -rf build
+
+# The 2 kV HBM zap on the rail clamp at each corner, outside CI, where clamp_hbm_vdd runs it at tt;
+# make -j4 hbm runs the corners together
+HBM_CORNERS := tt ss_hot ss_cold ff_cold
+hbm: $(addprefix hbm-,$(HBM_CORNERS))
+
+hbm-%:
+	@mkdir -p build/hbm
+	@signoff sim signoff/tauna.toml hbm_vdd --corner $* --samples 0 --out build/hbm/$* > build/hbm/$*.log 2>&1 \
+	  || { cat build/hbm/$*.log; exit 1; }
+	@head -n 1 build/hbm/$*.log
 
 # Every bench at the crossing corners, once, outside CI (doc/crossings.rst); make -j4 runs the corners together
 CROSSINGS := x_ss_cold_hv x_ff_hot_lv x_ss_hot_bcs x_ff_cold_wcs
