@@ -110,17 +110,6 @@ check: deps netlists layout test layout-rules signoff
 clean:
 	rm -rf build
 
-# The 2 kV HBM zap on the rail clamp at each corner, outside CI, where clamp_hbm_vdd runs it at tt;
-# make -j4 hbm runs the corners together
-HBM_CORNERS := tt ss_hot ss_cold ff_cold
-hbm: $(addprefix hbm-,$(HBM_CORNERS))
-
-hbm-%:
-	@mkdir -p build/hbm
-	@signoff sim signoff/tauna.toml hbm_vdd --corner $* --samples 0 --out build/hbm/$* > build/hbm/$*.log 2>&1 \
-	  || { cat build/hbm/$*.log; exit 1; }
-	@head -n 1 build/hbm/$*.log
-
 # Every bench at the crossing corners, once, outside CI (doc/crossings.rst); make -j4 runs the corners together
 CROSSINGS := x_ss_cold_hv x_ff_hot_lv x_ss_hot_bcs x_ff_cold_wcs
 crossings: $(addprefix crossing-,$(CROSSINGS))
@@ -132,3 +121,34 @@ crossing-%: netlists layout
 	    --out build/crossings/$*/$$bench > build/crossings/$*.$$bench.log 2>&1; \
 	  grep -v '^Not a sign-off' build/crossings/$*.$$bench.log; \
 	done
+
+# HBM zaps outside CI, where their rows run at tt: every zap at every corner (make -j4 hbm), the
+# vdd zap and all 28 pin zaps at one corner (make hbm-ss_cold), or one pin zap
+# (make zap-rfin-pos-vss, CORNER=ss_hot for another corner than tt)
+CORNER ?= tt
+HBM_CORNERS := tt ss_hot ss_cold ff_cold
+HBM_PINS := rfin rfout tin tm0 iref vdet imon
+HBM_PIN_rfin := 1
+HBM_PIN_rfout := 2
+HBM_PIN_tin := 3
+HBM_PIN_tm0 := 4
+HBM_PIN_iref := 5
+HBM_PIN_vdet := 6
+HBM_PIN_imon := 7
+HBM_ZAPS := $(foreach pin,$(HBM_PINS),$(foreach sign,pos neg,$(foreach against,vss vdd,zap-$(pin)-$(sign)-$(against))))
+
+.PHONY: $(addprefix hbm-,$(HBM_CORNERS)) $(HBM_ZAPS)
+
+hbm: $(addprefix hbm-,$(HBM_CORNERS))
+
+$(addprefix hbm-,$(HBM_CORNERS)): hbm-%: netlists
+	@mkdir -p build/hbm
+	@signoff sim signoff/tauna.toml hbm_vdd hbm --corner $* --samples 0 --out build/hbm/$* > build/hbm/$*.log 2>&1; \
+	  grep -v '^Not a sign-off' build/hbm/$*.log | grep '^row'
+
+$(HBM_ZAPS): zap-%: netlists
+	signoff sim signoff/tauna.toml hbm --corner $(CORNER) --samples 0 \
+	  --at pin=$(HBM_PIN_$(word 1,$(subst -, ,$*))) \
+	  --at polarity=$(if $(filter pos,$(word 2,$(subst -, ,$*))),1,-1) \
+	  --at against_vdd=$(if $(filter vdd,$(word 3,$(subst -, ,$*))),1,0) \
+	  --out build/hbm/$(CORNER)/$*
