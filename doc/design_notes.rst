@@ -1411,3 +1411,55 @@ account for about 14 of them, and the rest was not repeated on that commit.
 ``make typical``, which ``make`` runs, now starts the benches side by side, the
 loopback and the model bench first. In the same clone it took 141 s of wall time and
 367 s of CPU, against about 115 s for the loopback bench alone.
+
+Rail clamp
+----------
+
+The clamp is an RC trigger (0.97 Mohm rppd, 1.95 pF) into three inverters and a 1200 um
+sg13_lv NMOS from vdd to vss. A 2 kV HBM zap from vdd to vss (100 pF, 1.5 kohm, 7.5 uH,
+die unpowered in its package) peaks at 1.22 A near 19 ns and decays in about 145 ns. The
+row reads vdd to vss over the whole discharge, to 1.5 us, because a clamp that lets go
+early leaves the rest of the 100 pF's charge on the 15 pF decap.
+
+- A trigger of about 0.1 us let go and vdd reached 6.03 V at 438 ns. About 0.47 us held
+  until 1.5 us but vdd crept to 2.30 V there. About 0.94 us read 1.72 V, and the RC was
+  doubled from there for margin (1.5 to 2.3 us over the corners).
+- A strong last pull-down (6 by 0.13 um) on the big gate switched the clamp off within
+  nanoseconds after a 1 us supply ramp. The 1 nH vdd wire kicked vdd up, the trigger fired
+  again, and the clamp oscillated on the supply for good, 0.24 A on average 25 us later at
+  tt. A 0.5 by 2 um pull-down turns it off more slowly, and the clamp then draws 0.079 uA.
+- A trigger this long conducts on a fast supply ramp, 14.2 mA at tt and 20.6 mA at ss_hot
+  for 10 us. The datasheet therefore states 20 us as the fastest ramp.
+
+Each of these ran the clamp of commit 32c7b32 with that one value changed in a copy
+(``signoff sim signoff/tauna.toml hbm_vdd`` or ``powerup --at tramp=...`` at the corner
+named). On commit 32c7b32 itself
+(``signoff sim signoff/tauna.toml hbm_vdd powerup --samples 0``) the zap reads 1.72 V at tt,
+the 20 us ramp draws 1.18 mA at most (ss_hot) and the clamp leaks 0.099 uA at most
+(ss_hot). The trigger resistor typed with w and l swapped (the planted fault) reads
+6.83 V at tt.
+
+Pin protection
+--------------
+
+Every pad but src carries the kit's diodevdd_2kv and diodevss_2kv. Their 8.3 and 5.7 ohm of
+series resistance leave a zapped pad near +12 V or -8 V, so a series rppd separates each
+pad from the devices behind it. The DC pins (tm0, tm1, iref, vdet, imon) have a second kit
+pair on the core side of 200 ohm to 1 kohm. The kit's small diodes were tried there first.
+With dantenna on the core side of tin and the DC pins, the monitor bench's transient stopped with
+"timestep too small" at 0.27 ns (whole IP, schematic protection, tt), with Gear
+integration, gmin 1e-10 or a 1 Tohm rshunt alike, and ran once the dantennas were left out.
+On the tap feeds and tin only a dpantenna stays, so that the resistor in series can stay
+small: 100 ohm ahead of each tap switch, sized against the tap transfer's margin at ss_cold,
+and 10 ohm ahead of S_inj, in series with its 16 ohm and the tester's 50 ohm.
+
+The HBM bench zaps one pin at a time against the vss pins and against the vdd pin, each
+polarity, with the protection, the clamp and the core's blocks as schematics in the package.
+Its figure is the highest voltage across any sg13_lv MOS of the deck, gate to drain, source
+or bulk and drain to source, over the whole discharge. On commit 5b662d5 (``signoff sim
+signoff/tauna.toml hbm --corner tt --samples 0``, 28 zaps, 176 s of CPU) the DC pins read
+2.67 to 2.77 V against 3.0 V. The positive zaps on rfin, rfout and tin read 12.1 V, across
+the tap switches and S_inj's gate, and the negative zap on rfin 4.28 V across S_inj, whose
+drain reaches rfin through Cc with no diode. The kit's small diodes carry only
+microamps, so they cannot hold the tap nodes, and a full kit pair there would load the taps'
+isolation and rfin's capacitance. Those three rows stay on the pending list.
