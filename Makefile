@@ -87,9 +87,10 @@ flow:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Our own measurement of LU.b and the wide-metal spacing on the drawn core
+# Our own measurement of LU.b and the wide-metal spacing on the drawn layouts
 layout-rules: layout
 	$(PYTHON) -m tauna.layout_rules build/layout/tauna_core.gds
+	$(PYTHON) -m tauna.layout_rules build/layout/protection.gds
 
 # The configurations run side by side, so the drawn core's DRC and LVS fill cores that the
 # whole IP's last simulations leave idle; each log is printed whole as its run ends.

@@ -119,8 +119,9 @@ class Drawing:
         number, datatype = LAYER[layer]
         self.top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
 
-    def place(self, cell, x, y):
-        self.placed.append((cell, snap(x), snap(y)))
+    def place(self, cell, x, y, mirror=False):
+        """Place a kit cell with its origin at (x, y), mirrored about its own y axis if asked."""
+        self.placed.append((cell, snap(x), snap(y), mirror))
 
     def cuts(self, cut, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.06, side=None):
         """An array of cuts centred in the box; side is the margin across x if it differs."""
@@ -179,8 +180,9 @@ class Drawing:
             self.kit.layout.write(str(kit_gds), options)
             kit_lib = gdstk.read_gds(str(kit_gds))
         cells = {cell.name: cell for cell in kit_lib.cells}
-        for cell, x, y in self.placed:
-            self.top.add(gdstk.Reference(cells[cell.name], (x, y)))
+        for cell, x, y, mirror in self.placed:
+            turn = dict(rotation=math.pi, x_reflection=True) if mirror else {}
+            self.top.add(gdstk.Reference(cells[cell.name], (x, y), **turn))
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.top, *self.top.dependencies(True))
         Path(path).parent.mkdir(parents=True, exist_ok=True)
