@@ -6,7 +6,7 @@ TAUNA drawn core alone, test state off, -30 dBm at 4 GHz
 .option noopiter
 
 vsup vsup 0 {vdd}
-xcore rfin tee gate src drain peak rfout vb iref tin vdet imon tm0 tm1
+xcore rfin tee gate src drain peak rfout rfin rfout vb iref tin vdet imon tm0 tm1
 + loop_on loop_off thru_on thru_off ref_on ref_off mon_on vdd vss tauna_core
 xpkg rfin_pin rfout_pin rfin rfout src vdd vss vsup
 + tin_pin tin tm0_pin tm0 tm1_pin tm1 vdet_pin vdet imon_pin imon iref_pin iref package

@@ -4,7 +4,8 @@ TAUNA off-state loading of the test circuitry on rfin and rfout, whole core
 .option noopiter
 
 vsup vdd 0 {vdd}
-xcore rfin tee gate src drain peak rfout vb iref tin vdet imon tm0 tm1
+* Taps tied to rfin and rfout, since the row is the test circuitry's own loading
+xcore rfin tee gate src drain peak rfout rfin rfout vb iref tin vdet imon tm0 tm1
 + loop_on loop_off thru_on thru_off ref_on ref_off mon_on vdd 0 tauna_core
 
 * BOOTSTRAPPED COUPLING CAPACITORS

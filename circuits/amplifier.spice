@@ -19,7 +19,7 @@ xdummy_src src vss vss vss sg13_lv_nmos w=6.72u l=0.13u ng=2 $ gate off, one fin
 * the drain without a DC drop, and Lload with C2 matches it to 50 ohm across the band.
 xrload peak vdd vss rppd w=27u l=0.5u $ 7.4 ohm, l at the Rppd.e minimum
 xrshunt drain peak vss rppd w=2u l=2.2u $ 319 ohm, Q of the load about 2 over the band
-xc2 drain rfout cap_cmim w=19.6u l=19.6u $ 0.58 pF, with the 0.5 nH output wire the series arm of the L-match
+xc2 drain rfout cap_cmim w=20.5u l=20.5u $ 0.63 pF, with the 0.5 nH output wire the series arm of the L-match
 
 * DC RETURNS ON THE PORTS
 * Keep the tap switches at 0 V whatever the user's network. 4.7 kohm each costs about 0.05 dB of NF.

@@ -1,13 +1,13 @@
-.subckt detector rfin rfout vdet ref_on ref_off thru_on thru_off loop_on loop_off vdd vss
+.subckt detector rfin_tap rfout_tap vdet ref_on ref_off thru_on thru_off loop_on loop_off vdd vss
 
 * REFERENCE TAP
-xs1ref rfin ref_on ref_front vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 140 to 210 ohm, 3 fF junction idle
+xs1ref rfin_tap ref_on ref_front vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 140 to 210 ohm, 3 fF junction idle
 xshref ref_front ref_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; idle shunt
 xctref ref_back ref_front cap_cmim w=12.9u l=12.9u ; 250 fF, bottom plate on front
 xs2ref det_in ref_on ref_back vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 320 ohm at bias, ss_cold
 
 * THROUGH TAP
-xs1thru rfout thru_on thru_front vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; same as reference tap
+xs1thru rfout_tap thru_on thru_front vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; same as reference tap
 xshthru thru_front thru_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xctthru thru_back thru_front cap_cmim w=12.9u l=12.9u
 xs2thru det_in thru_on thru_back vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u

@@ -31,7 +31,7 @@ xseries_rfout rfout rfout_tap vss rppd w=8u l=2.8u $ as rfin
 xcore_vdd_rfout rfout_tap vdd dpantenna w=0.78u l=0.78u
 
 * INJECTION
-xseries_tin tin tin_core vss rppd w=20u l=0.5u $ 10 ohm, in series with 50 + 16 ohm, so the rfin amplitude keeps its row
+xseries_tin tin tin_core vss rppd w=40u l=0.5u $ 5 ohm, in series with 50 + 16 ohm, so the rfin amplitude keeps its row
 xcore_vdd_tin tin_core vdd dpantenna w=0.78u l=0.78u
 
 * DC PINS

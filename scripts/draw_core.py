@@ -845,7 +845,12 @@ def draw(d, devices):
     d.via("M2", "M5", x - 0.25, mfol.y + 1.25, x + 0.25, mfol.y + 1.75)
     d.rect("M5", x - 0.25, mfol.y + 1.25, x + 0.25, strap[3])
 
-    # rfin to the reference tap, rfout to the through tap
+    # TAP PORTS
+    # Each tap's drain is a port of its own, for a series resistor from its RF pad outside the core.
+    # The old joins are cut across a gap rather than removed, so rfin and rfout keep the loading
+    # they had. rfout_tap keeps rfout's column down to 0.3 um above C2's bottom plate. rfin keeps a
+    # stub of its strip to the reference tap (in COUPLER), 1.65 um short of rfin_tap, and both ends
+    # of that cut are widened to 3.4 um to win back the fringe capacitance that the gap takes.
     s1 = det["ref"]["s1"]
     stack = (det["ref"]["edge"], yd, det["ref"]["edge"] + 1.7, yd + 1.7)
     d.via("M2", "TM1", *stack)
@@ -856,7 +861,8 @@ def draw(d, devices):
     d.rect("M2", center(s1.inner)[0], yd + 0.6, stack[2], yd + 1.1)
     rfout = amp["rfout"]
     d.rect("M5", stack[0], stack[1], rfout[0] + 9.3, stack[3])
-    d.rect("M5", rfout[0] + 7.6, rfout[3] - 1, rfout[0] + 9.3, stack[3])
+    d.rect("M5", rfout[0] + 7.6, rfout[3] + 0.3, rfout[0] + 9.3, stack[3])
+    d.label("M5", "rfout_tap", rfout[0] + 8.45, rfout[3] + 1.3)
     low, high = res(d, devices["xamp.xrret_out"], rfout[2] + 3, 20)
     c = d.head(low, "M5", -1)
     d.rect("M5", rfout[2] - 1, c[1] - 0.5, c[0] + 0.25, c[1] + 0.5)
@@ -867,7 +873,12 @@ def draw(d, devices):
     rfin = amp["rfin"]
     cc_top, cc_bottom = cap(d, devices["xcpl.xcc"], rfin[0] + 0.04, rfin[3] + 6)
     d.rect("TM1", cc_top[0] + 1, rfin[3] - 1, cc_top[2] - 1, cc_top[1] + 1)
-    d.rect("TM1", cc_top[2] - 1, yd, det["ref"]["edge"] + 1.7, yd + 1.7)
+    cut = cc_top[2] + 3.2  # rfin's pad clear of the plate's notch (TM1.b) and of the MIM (MIM.e)
+    d.rect("TM1", cc_top[2] - 1, yd, cut, yd + 1.7)
+    d.rect("TM1", cut + 1.65, yd, det["ref"]["edge"] + 1.7, yd + 1.7)
+    for x0 in (cut - 2, cut + 1.65):
+        d.rect("TM1", x0, yd - 0.85, x0 + 2, yd + 2.55)
+    d.label("TM1", "rfin_tap", cut + 2.65, yd + 0.85)
     sinj = fet(d, devices["xcpl.xsinj"], cc_bottom[2] + 4.0, yd - 8)
     stack = (cc_bottom[2] + 1.0, sinj.y + 1.5, cc_bottom[2] + 2.7, sinj.y + 3.2)
     d.via("M2", "M5", *stack)
