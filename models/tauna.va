@@ -41,6 +41,7 @@ parameter real l_out = 0.5e-9 from (0:inf);
 parameter real noise_current = 5e-12 from [0:inf);    // A/sqrt(Hz), into the port
 parameter real noise_tee = 0 from [0:inf);            // A/sqrt(Hz), into the tee node
 parameter real noise_gate = 0 from [0:inf);           // V/sqrt(Hz), added to the voltage across c_gate
+parameter real noise_gate_current = 0 from [0:inf);   // A/sqrt(Hz), into the node between l_gate and c_gate
 parameter real z_ref = 50 from (0:inf);
 
 real w_ref, x_gate, g_gate, b_tee, r_tee, x_in, gate_ref, shape_first, shape_second;
@@ -48,6 +49,7 @@ real b_drain, r_tank, x_tank, x_loop, transfer, scale, linear, u;
 
 branch (tee, gnd) shunt;               // the shunt inductor, beside the tee node's noise current
 branch (drain, gnd) drain_l;           // the drain's inductor, beside its R, C and the signal current
+branch (gate_l, gnd) gate_noise;       // the gate current noise, apart from the gate branch
 
 analog begin
     // Sizes at f_ref, for a wave of unit amplitude from a z_ref source: the voltage across c_gate
@@ -80,10 +82,12 @@ analog begin
     I(gate_c, gnd) <+ V(gate_c, gnd) / r_gate;
 
     // NOISE
-    // Uncorrelated: a current into the port, a current into the tee node, and a voltage added to
-    // the gate's, which the law and everything after it carry as they carry the signal
+    // Uncorrelated: a current into the port, a current into the tee node, a current into the
+    // node between l_gate and c_gate, and a voltage added to the gate's, which the law and
+    // everything after it carry as they carry the signal
     I(rfin, gnd) <+ white_noise(noise_current * noise_current, "port_current");
     I(tee, gnd) <+ white_noise(noise_tee * noise_tee, "tee_current");
+    I(gate_noise) <+ white_noise(noise_gate_current * noise_gate_current, "gate_current");
     V(gate, gnd) <+ V(gate_l, gate_c) + white_noise(noise_gate * noise_gate, "gate_voltage");
 
     // COMPRESSION

@@ -476,7 +476,8 @@ def parameter_figures(parameters):
               "r_drain": ("r_drain_ohm", 1), "l_drain": ("l_drain_nh", 1e9), "c_drain": ("c_drain_pf", 1e12),
               "c_out": ("c_out_pf", 1e12), "l_out": ("l_out_nh", 1e9), "f_first": ("f_first_ghz", 1e-9),
               "f_second": ("f_second_ghz", 1e-9), "noise_current": ("noise_current_pa", 1e12),
-              "noise_tee": ("noise_tee_pa", 1e12), "noise_gate": ("noise_gate_nv", 1e9)}
+              "noise_tee": ("noise_tee_pa", 1e12), "noise_gate": ("noise_gate_nv", 1e9),
+              "noise_gate_current": ("noise_gate_current_pa", 1e12)}
     figures = {}
     for name, value in parameters.items():
         if name in ("f_ref", "z_ref"):

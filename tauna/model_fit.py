@@ -17,7 +17,7 @@ INPUT_BAND = (2.5e9, 5.5e9)
 OUTPUT_BAND = (2.5e9, 5.5e9)
 SHAPE_BAND = (2e9, 7e9)
 NOISE_BAND = (3.1e9, 4.9e9)
-NOISE_SOURCES = ("noise_current", "noise_tee", "noise_gate")
+NOISE_SOURCES = ("noise_current", "noise_tee", "noise_gate", "noise_gate_current")
 MAY_BE_ZERO = {"knee", *NOISE_SOURCES}
 SMALL_SIGNAL_STEP_DB = 0.1  # most gain change allowed between the two lowest sweep points
 
@@ -87,6 +87,7 @@ class ModelFit:
     noise_current: float
     noise_tee: float
     noise_gate: float
+    noise_gate_current: float
     ip1db_dbm: float            # the transistors' own at F_REF, read from their sweep
     law_ip1db_dbm: float        # the fitted law's, read from its sweep on the same input powers
     compression_residual_db: float
@@ -478,23 +479,38 @@ def fit_compression(points):
 
 
 # NOISE
-# Three uncorrelated sources on the input network, each with its own frequency law from a Z0
+# Four uncorrelated sources on the input network, each with its own frequency law from a Z0
 # source at T0 (per square of its density, in F - 1):
 #   noise_current, a current into the port:       Z0 / (4 k T0), the same at every frequency
 #   noise_tee, a current into the tee node:        |Z0 + 1 / (j w c_series)|^2 / (4 k T0 Z0), which
 #                                                  the series capacitor lifts at low frequencies
 #   noise_gate, a voltage added to the gate's:     1 / (k T0 Z0 |gate_response|^2), which rises as the
 #                                                  gate's share of the port's wave falls
-# The tee current stands for the losses of the shunt inductor and bias network, and the gate
-# voltage for M1's channel noise referred to its gate.
+#   noise_gate_current, a current into the node    |T|^2 / (k T0 Z0 |gate_response|^2), T the voltage
+#   between l_gate and c_gate:                     across c_gate for a unit current there
+# The tee current stands for the losses of the shunt inductor and bias network, the gate
+# voltage for M1's channel noise referred to its gate, and the gate current for the noise that
+# enters between Lg and the gate. With the pads' ESD diodes on rfin the first three alone
+# followed the noise figure in band but fell 0.32 dB under it outside (ss_hot).
+def gate_current_transfer(freq, c_series, l_shunt, l_gate, c_gate, r_gate):
+    """Voltage across c_gate for a unit current into the node between l_gate and c_gate."""
+    omega = 2 * np.pi * np.asarray(freq)
+    source = Z0 + 1 / (1j * omega * c_series)
+    up = 1j * omega * l_gate + 1 / (1 / (1j * omega * l_shunt) + 1 / source)
+    down = 1 / (1j * omega * c_gate) + r_gate
+    return up / (up + down) / (1j * omega * c_gate)
+
+
 def noise_columns(freq, network):
     freq = np.asarray(freq, dtype=float)
     omega = 2 * np.pi * freq
     c_series = network[0]
     kt = BOLTZMANN * T0
+    gate = np.abs(gate_response(freq, *network)) ** 2
     return np.vstack([np.full(freq.shape, Z0 / (4 * kt)),
                       np.abs(Z0 + 1 / (1j * omega * c_series)) ** 2 / (4 * kt * Z0),
-                      1 / (kt * Z0 * np.abs(gate_response(freq, *network)) ** 2)]).T
+                      1 / (kt * Z0 * gate),
+                      np.abs(gate_current_transfer(freq, *network)) ** 2 / (kt * Z0 * gate)]).T
 
 
 def noise_figure_db(freq, network, sources):

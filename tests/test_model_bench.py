@@ -207,7 +207,7 @@ def test_compiled_model_follows_the_fit_equations(tmp_path):
                   "l_gate": 2.0e-9, "c_gate": 0.8e-12, "r_gate": 64.0, "f_first": 2.65e9, "q_first": 0.69,
                   "f_second": 7.4e9, "q_second": 1.15, "r_drain": 113.0, "l_drain": 2.7e-9, "c_drain": 0.3e-12,
                   "c_out": 0.61e-12, "l_out": 0.61e-9, "noise_current": 1e-12, "noise_tee": 8.6e-12,
-                  "noise_gate": 0.14e-9, "f_ref": 4e9, "z_ref": 50.0}
+                  "noise_gate": 0.14e-9, "noise_gate_current": 3e-12, "f_ref": 4e9, "z_ref": 50.0}
     card = model_card(parameters)
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")

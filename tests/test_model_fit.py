@@ -17,7 +17,7 @@ NOISE_FREQ = np.linspace(2.5e9, 5.5e9, 61)
 INPUT = (1.1e-12, 3.3e-9, 2.1e-9, 0.52e-12, 68.0)
 OUTPUT = (140.0, 2.6e-9, 0.28e-12, 0.7e-12, 0.55e-9)
 SHAPE = (3.3e9, 1.2, 5.1e9, 0.9)
-NOISE = (2e-12, 8e-12, 0.13e-9)
+NOISE = (2e-12, 8e-12, 0.13e-9, 3e-12)
 # Row 4 GHz of cases/model_sparameters.txt, every other 100 MHz of the extracted core at tt
 S21_CASE = -0.73811 + 3.19983j
 S22_CASE = 0.15550 + 0.043882j
