@@ -34,10 +34,11 @@ Lb resonate the gate reactance. The bias enters at the AC-ground end of Lb, so n
 resistor touches the gate. That end returns to the bias bypass through 30 ohm, which
 damps the Lb-C1 resonance below the band. The load is Lload with a 319 ohm shunt and
 Rload, and C2 with the output bond wire completes the output match. Lg (2.6 nH), Lb
-(7.1 nH) and Lload (2.95 nH) are external to the drawn core, each joined to it by about
+(7.1 nH) and Lload (2.8 nH) are external to the drawn core, each joined to it by about
 10 fF of wire. They are modelled with a Q of 10 on two loss laws: the 4 GHz loss held
 down to DC, and a Q near 10 from 10 MHz to 20 GHz. K, S21, S11 and the ripple are rows
-on both.
+on both. Every pin but src carries the kit's ESD diodes, and a rail clamp holds vdd to vss
+(ESD below).
 
 Pins
 ----
@@ -62,7 +63,7 @@ Pins
      - 1.2 V nominal, 1.14 to 1.26 V
    * - iref
      - in
-     - 240 uA reference current into the mirror diode
+     - 240 uA reference current into the mirror diode, through 500 ohm of protection
    * - tm0, tm1
      - in
      - static test-state pins, CMOS levels, pulled down on chip
@@ -71,12 +72,14 @@ Pins
      - tester tone, one CW tone through 50 ohm, 0 V DC
    * - vdet
      - out
-     - buffered detector output for a 10 Mohm, 10 pF voltmeter
+     - buffered detector output for a 10 Mohm, 10 pF voltmeter, through 200 ohm of protection
    * - imon
      - out
      - bias monitor current sink, I(M1)/100
 
-A biased neighbouring stage on rfin or rfout needs an external DC block.
+A biased neighbouring stage on rfin or rfout needs an external DC block. The supply must
+rise from 0 to vdd in 20 us or more: a faster ramp turns the rail clamp on (14.2 mA at tt
+and 20.6 mA at ss_hot for 10 us, against 1.18 mA at most for 20 us).
 
 Package
 -------
@@ -122,6 +125,59 @@ wire part of the output match.
 Every wire is simulated with about 50 mohm per nH of DC resistance and, in series,
 the loss that gives it a Q of 10 at 4 GHz. Every pin's wire is in every bench. M1's source must have its own wire. A
 shared wire adds the rest of the die's current to the degeneration and was not run.
+
+ESD
+---
+
+Every pin but src carries the kit's diodevdd_2kv (pad to vdd) and diodevss_2kv (vss to
+pad), drawn beside the pads as a cell of its own (protection). src is bonded to the
+paddle with vss, so no package zap lands between them. A series rppd separates each pad
+from the devices behind it, and an RC-triggered rail clamp (a 1200 um sg13_lv NMOS with a
+1.9 us trigger) holds vdd to vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Protection
+     - Highest MOS voltage in a 2 kV HBM zap, tt (V)
+   * - rfin
+     - kit pair; 100 ohm and a dpantenna ahead of the reference tap switch
+     - 12.1 (positive against vss), over the 3.0 V limit
+   * - rfout
+     - kit pair; 100 ohm and a dpantenna ahead of the through tap switch
+     - 12.1 (positive against vss), over the 3.0 V limit
+   * - tin
+     - kit pair; 5 ohm and a dpantenna ahead of S_inj
+     - 12.2 (positive against vss), over the 3.0 V limit
+   * - tm0, tm1
+     - kit pair; 1 kohm and a second kit pair ahead of the pull-downs and the decoder
+     - 2.67 (tm0)
+   * - iref
+     - kit pair; 500 ohm and a second kit pair ahead of the mirror
+     - 2.72
+   * - vdet
+     - kit pair; 200 ohm and a second kit pair behind the follower
+     - 2.71
+   * - imon
+     - kit pair; 500 ohm and a second kit pair behind the monitor cascode
+     - 2.77
+   * - vdd to vss
+     - rail clamp
+     - 1.72 V across the rails in a zap from vdd
+
+Each figure is the highest over the zap's polarities and references (vss pins or vdd pin)
+over the whole discharge, to 1.5 us: 100 pF at 2 kV, 1.5 kohm and 7.5 uH, the die unpowered
+in its package, the core's blocks as schematics and the protection as extracted (row
+hbm_<pin>, the run named at the head of the electrical table; ``make hbm`` runs every zap
+at every corner). On the kit's models rfin, rfout and tin do not reach 2 kV: the kit's
+diodes leave about 12 V on the pad, and the switches behind those pins have no secondary
+diode that can carry a zap's current. Those rows are open. The kit's diode models are DC and
+small-signal fits, not pulse (TLP) data, so these figures are estimates. CDM, machine model
+and latch-up were not simulated.
+
+The protection loads rfin and rfout with about 91 fF each at tt (94 fF at ss_hot) including
+its wiring, against a 70 fF budget that is not met. The stage is matched with it in place.
 
 Test states
 -----------

@@ -1463,3 +1463,77 @@ the tap switches and S_inj's gate, and the negative zap on rfin 4.28 V across S_
 drain reaches rfin through Cc with no diode. The kit's small diodes carry only
 microamps, so they cannot hold the tap nodes, and a full kit pair there would load the taps'
 isolation and rfin's capacitance. Those three rows stay on the pending list.
+
+The stage with its pad diodes
+-----------------------------
+
+The kit pair on rfin and rfout first went in on the circuits of commit 877bc6a, in a copy of
+the tree with the pairs placed in tauna.spice (``signoff sim signoff/tauna.toml sparam noise
+stability --samples 0``, extracted core). S21, S11, S22 and the ripple held, and the noise
+figure at 4 GHz rose by 0.025 dB at tt, but K with vss on one down-bond fell to 0.994 at
+6.9 GHz (ss_cold). We traced it on hand-run copies of that ss_cold deck:
+
+- The rfout pair did it, and neither diode alone: with rfout's pair alone K was 0.897, with
+  rfin's alone 1.158, and 55 fF from rfout to the die's vss in place of the pair gave 0.974
+  (30 fF gave 1.140). The extra capacitance from rfout to the die's vss and vdd, which bounce
+  on the one down-bond, carries the output back to the input (S12 at 6.9 GHz rose from
+  -19.9 to -17.5 dB).
+- The same pair referred to the board's ground read 1.186, and a 0.1 nH vdd wire 1.288. On the
+  schematic core the pair left K at 1.168, so the drawn core's own capacitance from the drain
+  and rfout to the rails takes part: leaving out drain to vdd (12.6 fF), drain to vss
+  (11.5 fF) or rfout to vss (8.8 fF) from the extracted netlist gave 1.074, 1.065 and 1.050.
+- M2's gate on a node of its own (10 kohm from vdd, 2 to 10 pF to the die's vss) restored
+  1.145 to 1.148, but cost 0.54 dB of S21 at ss_hot on the schematic, which the 8.5 dB goal
+  with the protection could not pay.
+- A shorter Lload lowers the drain's impedance to the rails at 7 GHz. In the same copy, Lload
+  of 2.7 nH gave K 1.123 but S22 -7.07 dB at ff_cold, and C2 of 20.5 um with it brought S22
+  back to -8.36 dB with K at 1.137.
+
+With the drawn protection cell in the whole IP (about 91 fF on rfin and rfout with its
+wiring, 100 ohm ahead of each tap) Lload went to 2.8 nH, C2 stays at 20.5 um, and S_inj's
+series resistor went from 10 to 5 ohm, which the rfin amplitude needed (4.47 mV at ss_hot
+with 10 ohm). On the working tree that became commit 4a3871d (``signoff sim
+signoff/tauna.toml`` with every bench but the loopback and the model, ``--samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row, worst corner
+     - before the protection (commit 8ad7bce, CI)
+     - with it
+   * - S21
+     - 8.597 (ss_hot)
+     - 8.559 (ss_hot)
+   * - S11
+     - -11.37 (ss_hot)
+     - -10.49 (ss_hot)
+   * - S22
+     - -8.45 (ss_cold)
+     - -8.90 (ff_cold)
+   * - S21 with the 0.8 nH source wire
+     - 8.112 (ss_hot)
+     - 8.028 (ss_hot)
+   * - S21 on the constant-Q law
+     - 8.450 (ss_hot)
+     - 8.384 (ss_hot)
+   * - K to 20 GHz, one down-bond, both laws
+     - 1.175 (ss_hot)
+     - 1.210 (ss_hot)
+   * - NF at 4 GHz, tt
+     - 1.806
+     - 1.863
+   * - tap transfer
+     - 0.716 (ss_cold)
+     - 0.665 (ss_cold)
+   * - rfin amplitude
+     - 5.229 mV (ss_hot)
+     - 4.690 mV (ss_hot)
+
+The monitor bench, which had stopped with dantennas in the protection, passes (99.8 to
+100.1%). K was re-derived at tt (``make calibrate`` on commit 4a3871d): 2.784 dB.
+
+With the pads' diodes the model's noise, fitted from 3.1 to 4.9 GHz, fell 0.32 dB under the
+transistors' outside the band at ss_hot (the model bench on commit 4a3871d), since its
+three sources gave too flat a curve. A fourth source, a current into the node between Lg and
+the gate capacitance, brings the worst difference outside the band to -0.208 dB and in band to
+-0.041 dB at ss_hot (the model bench on commit c83a1c0).

@@ -431,8 +431,8 @@ failing cases are extracted, on the stage as it was before the fixes.
      - The faults check's patch log; tests/test_model_bench.py; the deck logs;
        design notes, warnings from the follower's bias pair.
 
-The plan's protection and gain step were reviewed before any design work on them.
-They are rows of the plan, not yet built.
+The plan's protection and gain step were reviewed before any design work on them. The
+protection (E1, E2, E4) has since been built; the gain step (E3, E5) has not.
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +452,9 @@ They are rows of the plan, not yet built.
      - The clamp row reads the highest vdd to vss voltage over the whole discharge,
        to 1.5 us. The trigger lasts about 1 us with the fastest supply ramp stated
        as 20 us, or holds once fired. The ramp gets its own row.
-     - Planned: the HBM bench's vdd zap and a power-up ramp deck at every corner.
+     - Own rows clamp_hbm_vdd (at tt; ``make hbm`` at every corner), clamp_ramp and
+       clamp_leakage at every corner; the planted fault of the trigger resistor's w and l
+       swapped; design notes, rail clamp.
    * - E2
      - serious
      - The kit's ESD diodes carry 5.7 and 8.3 ohm, so a zap on rfin leaves +12.3 V
@@ -461,8 +463,10 @@ They are rows of the plan, not yet built.
      - A row on the highest voltage across any device behind each zapped pad, at the
        oxide limit. A series rppd and a second small pair of diodes ahead of every
        switch and pull-down that a pad reaches.
-     - Planned: the HBM bench's pin zaps, with the tap transfer and rfin amplitude
-       rows run again.
+     - Own rows hbm_rfin to hbm_imon at tt, the zaps on rfin, rfout and tin open on the
+       pending list at 12.1 V; the tap transfer and rfin amplitude rows with the series
+       resistors in place; design notes, pin protection and the stage with its pad
+       diodes.
    * - E3
      - serious
      - A steering device of 3 x M2 from casc to vdd steps S21 by 10.6 dB but takes
@@ -479,7 +483,8 @@ They are rows of the plan, not yet built.
      - HBM zaps on a deck of the protection, the clamp, the decap and the devices at
        each pad, at tt, with every zap as a make target. The low-gain loopback at tt
        and ss_cold without mismatch samples.
-     - Planned: .ci/run on a clean clone, timed.
+     - The HBM bench's 28 zaps at tt (176 s of CPU) and the vdd zap; .ci/run on a clean
+       clone, timed (design notes, CI time with the protection).
    * - E5
      - serious
      - A gain change that settles in 100 ns spills into the next MB-OFDM symbol.

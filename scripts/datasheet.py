@@ -65,6 +65,14 @@ ROWS = [
     ("monitor_ratio", "monitor reading 100 I(imon)/I(M1) (%)", "90 to 110 (own)", "range", "extracted"),
     ("monitor_ratio_mismatch", "the same over 20 mismatch samples (%)", "90 to 110 (own)", "range", "extracted"),
     ("monitor_spread", "its standard deviation under mismatch (%)", "stated", "max", "extracted"),
+    ("pad_diodes_rfin", "protection capacitance on rfin at 0 V (fF)", "at most 70 (own)", "max", "extracted"),
+    ("pad_diodes_rfout", "protection capacitance on rfout at 0 V (fF)", "at most 70 (own)", "max", "extracted"),
+    ("pad_diodes_tin", "protection capacitance on tin at 0 V (fF)", "at most 70 (own)", "max", "extracted"),
+    ("clamp_hbm_vdd", "vdd to vss in a 2 kV HBM zap from vdd, tt (V)", "at most 3.0 (own)", "max", "schematic"),
+    ("clamp_ramp", "rail clamp current on a 20 us supply ramp (mA)", "at most 10 (own)", "max", "schematic"),
+    ("clamp_leakage", "rail clamp current in operation (uA)", "at most 5 (own)", "max", "schematic"),
+    *((f"hbm_{pin}", f"highest MOS voltage in 2 kV HBM zaps on {pin}, tt (V)", "at most 3.0 (own)", "max",
+       "schematic core, extracted protection") for pin in ("rfin", "rfout", "tin", "tm0", "iref", "vdet", "imon")),
 ]
 
 
