@@ -169,8 +169,11 @@ from the devices behind it, and an RC-triggered rail clamp (a 1200 um sg13_lv NM
 Each figure is the highest over the zap's polarities and references (vss pins or vdd pin)
 over the whole discharge, to 1.5 us: 100 pF at 2 kV, 1.5 kohm and 7.5 uH, the die unpowered
 in its package, the core's blocks as schematics and the protection as extracted (row
-hbm_<pin>, the run named at the head of the electrical table; ``make hbm`` runs every zap
-at every corner). On the kit's models rfin, rfout and tin do not reach 2 kV: the kit's
+hbm_<pin>, the run named at the head of the electrical table). ``make -j4 hbm`` on the
+circuits of commit fbd9640 ran every zap at every corner. Its worst corner is ss_hot, where
+the clamp holds 2.09 V, the DC pins read 2.95 (tm0) to 3.02 V (imon) with vdet and imon just
+over 3.0 V, and rfin, rfout and tin read 12.3 to 12.4 V; ss_cold reads 2.85 to 2.90 V on the
+DC pins and ff_cold 2.53 to 2.63 V. On the kit's models rfin, rfout and tin do not reach 2 kV: the kit's
 diodes leave about 12 V on the pad, and the switches behind those pins have no secondary
 diode that can carry a zap's current. Those rows are open. The kit's diode models are DC and
 small-signal fits, not pulse (TLP) data, so these figures are estimates. CDM, machine model
@@ -213,16 +216,16 @@ rfout in 50 ohm, and reads vdet three times:
 - Vr in the reference setting with the tone on,
 - Vt in the through setting with the tone on.
 
-The gain is G = 10 log10((Vt - V0) / (Vr - V0)) + K with K = 2.756 dB
-(tauna/calibration.toml, derived at tt on the extracted core in the package by
-``make calibrate`` on commit 130c95b). The detector's law and
+The gain is G = 10 log10((Vt - V0) / (Vr - V0)) + K with K = 2.784 dB
+(tauna/calibration.toml, derived at tt on the extracted core in the package, with the
+protection in place, by ``make calibrate`` on commit 4a3871d). The detector's law and
 the coupling cancel in the ratio. Each reading must be taken after vdet settles, at
 least 105 ns after the tone starts and 145 ns after the switch to the through
-setting on chip. The slowest corners settle to 1% of Vr - V0 in 101 and 135 ns
-(extracted, design notes). A tester's own settling is far longer. Vr - V0 reads 1.29 to 3.37 mV
-and Vt - V0 7.3 to 18.6 mV over the four corners (extracted, the run named at the
-head of the electrical table), and down to 1.01 and 5.58 mV at fast transistors,
-85 C and 1.14 V (extracted, doc/crossings.rst).
+setting on chip. The slowest corners settled to 1% of Vr - V0 in 101 and 135 ns (extracted,
+before the protection, design notes). A tester's own settling is far longer. Vr - V0 reads
+0.97 to 2.55 mV and Vt - V0 5.0 to 13.2 mV over the four corners (extracted, the run named at the
+head of the electrical table). The crossings (doc/crossings.rst) were run before the
+protection, when they read down to 1.01 and 5.58 mV at fast transistors, 85 C and 1.14 V.
 
 Electrical characteristics
 --------------------------
@@ -268,7 +271,8 @@ L and a series RLC gate branch; a compressive law on the voltage across the gate
 branch's C, v_sat tanh(u + knee u^3) with u scaled to the amplitude at a 50 ohm load at
 4 GHz; two band-pass sections; and an output network of a parallel R, L and C driven
 by the signal current, then a series C and L to the pin. Its noise is a current into
-the port, a current into the tee node and a voltage added to the gate's, uncorrelated.
+the port, a current into the tee node, a current into the node between Lg and the gate
+capacitance and a voltage added to the gate's, uncorrelated.
 There is no path from the output back to the input, so S12 is zero, and the law is
 memoryless, so the model has no AM-PM.
 
@@ -290,7 +294,7 @@ points 100 MHz apart between them, which no fit read: its S21 across the band (w
 0.3 dB), and its 1 dB point at 3.1 and 4.9 GHz against short transistor sweeps there
 (within 1 dB). Its 1 dB point at 4 GHz is read from the sweep that the law was fitted
 to, so that row is a fit residual. The fit at tt (``make iip3`` on the tree of commit
-130c95b, its first step):
+130c95b, its first step, before the protection and the fourth noise source):
 
 .. list-table::
    :header-rows: 1

@@ -1537,3 +1537,38 @@ transistors' outside the band at ss_hot (the model bench on commit 4a3871d), sin
 three sources gave too flat a curve. A fourth source, a current into the node between Lg and
 the gate capacitance, brings the worst difference outside the band to -0.208 dB and in band to
 -0.041 dB at ss_hot (the model bench on commit c83a1c0).
+
+CI time with the protection
+---------------------------
+
+``.ci/run`` of commit fbd9640 in a fresh clone with an empty HOME, nothing else of ours
+running, passed in 726 s on 8 cores. Its processes took 4692 s of user and 55 s of system CPU
+time, 79 CPU-minutes. The whole IP ends in SIGNOFF OPEN with its misses on the pending list,
+the protection cell in SIGNOFF OPEN with its two capacitance rows, and the drawn core in
+SIGNOFF PASS. The stages, from the times of the files that each one wrote:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall time (s)
+   * - packages, decoder netlist and model
+     - 6
+   * - drawing the core and the protection
+     - 2
+   * - KLayout-PEX's virtual environment and the protection's extraction
+     - 23
+   * - pytest and the layout-rule script on both cells
+     - 64
+   * - the three configurations side by side
+     - 631
+   * - of which the spec check of tauna
+     - 614
+   * - of which the faults check of tauna
+     - 17
+   * - of which the protection and the core, to their last report
+     - 33
+
+The HBM bench's 28 zaps at tt took 176 s of CPU in a run of their own (commit 5b662d5). The run's CPU time fell from 88 to 79
+CPU-minutes against commit 8ad7bce although the HBM and clamp benches joined; we did not
+split the run's CPU time by bench, so the cause was not found.
