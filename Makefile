@@ -10,7 +10,7 @@ include mk/decoder.mk
 include mk/layout.mk
 
 .PHONY: all deps netlists gmid typical calibrate crossings check test layout-rules signoff datasheet logic flow iip3 iip3-fit \
-	iip3-transistors hbm clean
+	iip3-transistors hbm protection-cost clean
 
 all: deps netlists layout gmid typical
 
@@ -110,6 +110,24 @@ check: deps netlists layout test layout-rules signoff
 
 clean:
 	rm -rf build
+
+# Noise figure at 4 GHz and tt with and without the protection, outside CI. The stage without it
+# is a copy of the tree whose top level joins each pad straight to the core.
+protection-cost: netlists layout
+	rm -rf build/noprotection && mkdir -p build/noprotection
+	git ls-files | rsync -a --files-from=- . build/noprotection/
+	sed -i -e '/^xesd /,/^+ vdet_core/d' -e '/^xclamp /d' -e 's/rfin_tap/rfin/; s/rfout_tap/rfout/' \
+	  -e 's/\b\(iref\|tin\|vdet\|imon\|tm0\|tm1\)_core\b/\1/g' build/noprotection/circuits/tauna.spice
+	! grep -nE '\b(xesd|xclamp|rfin_tap|rfout_tap|(iref|tin|vdet|imon|tm0|tm1)_core)\b' build/noprotection/circuits/tauna.spice
+	$(MAKE) -C build/noprotection --no-print-directory netlists layout > build/noprotection.build.log 2>&1 \
+	  || { cat build/noprotection.build.log; exit 1; }
+	signoff sim signoff/tauna.toml noise --corner tt --samples 0 --out build/protection-cost/with > build/protection-cost.with.log 2>&1
+	cd build/noprotection && signoff sim signoff/tauna.toml noise --corner tt --samples 0 --out ../protection-cost/without \
+	  > ../protection-cost.without.log 2>&1
+	@$(PYTHON) -c "import re, sys; \
+	  read = lambda path: float(re.search(r'^nf_4ghz_db\s*=\s*(\S+)', open(path).read(), re.M).group(1)); \
+	  with_, without = read('build/protection-cost/with/spec/noise/tt/run.log'), read('build/protection-cost/without/spec/noise/tt/run.log'); \
+	  print(f'nf_4ghz_db with the protection {with_:.4f}, without {without:.4f}, cost {with_ - without:.4f} dB')"
 
 # Every bench at the crossing corners, once, outside CI (doc/crossings.rst); make -j4 runs the corners together
 CROSSINGS := x_ss_cold_hv x_ff_hot_lv x_ss_hot_bcs x_ff_cold_wcs

@@ -180,7 +180,10 @@ small-signal fits, not pulse (TLP) data, so these figures are estimates. CDM, ma
 and latch-up were not simulated.
 
 The protection loads rfin and rfout with about 91 fF each at tt (94 fF at ss_hot) including
-its wiring, against a 70 fF budget that is not met. The stage is matched with it in place.
+its wiring, against a 70 fF budget that is not met. The stage is matched with it in place, and
+it costs 0.052 dB of noise figure at 4 GHz at tt (1.863 against 1.811 dB for the same stage
+with each pad joined straight to the core, ``make protection-cost`` on commit 08b8a9c's
+circuits).
 
 Test states
 -----------

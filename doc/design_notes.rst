@@ -1530,7 +1530,9 @@ signoff/tauna.toml`` with every bench but the loopback and the model, ``--sample
      - 4.690 mV (ss_hot)
 
 The monitor bench, which had stopped with dantennas in the protection, passes (99.8 to
-100.1%). K was re-derived at tt (``make calibrate`` on commit 4a3871d): 2.784 dB.
+100.1%). The protection's own cost in noise figure at 4 GHz and tt is 0.052 dB (1.863 against
+1.811 dB for a copy of the tree whose top level joins each pad straight to the core,
+``make protection-cost`` on the circuits of commit 08b8a9c). K was re-derived at tt (``make calibrate`` on commit 4a3871d): 2.784 dB.
 
 With the pads' diodes the model's noise, fitted from 3.1 to 4.9 GHz, fell 0.32 dB under the
 transistors' outside the band at ss_hot (the model bench on commit 4a3871d), since its

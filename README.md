@@ -203,6 +203,7 @@ in `signoff/pending`, which `make check` prints.
 | `make layout` | draws tauna_core and the protection cell into `build/layout/`, and extracts the protection with KLayout-PEX |
 | `make layout-rules` | measures LU.b and the wide-metal spacing on both drawn cells |
 | `make calibrate` | derives K from the tt loopback run into `tauna/calibration.toml` |
+| `make protection-cost` | the noise figure at 4 GHz and tt with and without the protection, outside CI |
 | `make -j4 hbm` | every HBM zap (the vdd zap and the 28 pin zaps) at every corner, outside CI; `make zap-rfin-pos-vss` one zap |
 | `make -j4 crossings` | every bench at the four crossing corners, outside CI (doc/crossings.rst) |
 | `make doc/layout.png` | the layout plot |
