@@ -91,6 +91,7 @@ test:
 layout-rules: layout
 	$(PYTHON) -m tauna.layout_rules build/layout/tauna_core.gds
 	$(PYTHON) -m tauna.layout_rules build/layout/protection.gds
+	$(PYTHON) -m tauna.layout_rules build/layout/clamp.gds
 
 # The configurations run side by side, so the drawn core's DRC and LVS fill cores that the
 # whole IP's last simulations leave idle; each log is printed whole as its run ends.

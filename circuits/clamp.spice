@@ -8,7 +8,28 @@
 * RC of 1.9 us (1.5 to 2.3 us over the corners) holds the gate over the whole 150 ns decay of a
 * 2 kV zap. With 100 ns the clamp let go while the 100 pF still held charge, which then pumped
 * vdd up on the decap to 6 V; with 0.47 us vdd still crept to 2.2 V at 1.5 us.
-xrtrig vdd trig vss rppd w=0.5u l=1900u $ 0.97 Mohm at minimum width: the RC's length costs less area in the resistor than in the MIM
+* The 0.97 Mohm at minimum width is 20 straight pieces of 95 um in series, as drawn: the RC's
+* length costs less area in the resistor than in the MIM. Their 19 inner pairs of heads add 0.3%.
+xrtrig1 vdd trig1 vss rppd w=0.5u l=95u
+xrtrig2 trig1 trig2 vss rppd w=0.5u l=95u
+xrtrig3 trig2 trig3 vss rppd w=0.5u l=95u
+xrtrig4 trig3 trig4 vss rppd w=0.5u l=95u
+xrtrig5 trig4 trig5 vss rppd w=0.5u l=95u
+xrtrig6 trig5 trig6 vss rppd w=0.5u l=95u
+xrtrig7 trig6 trig7 vss rppd w=0.5u l=95u
+xrtrig8 trig7 trig8 vss rppd w=0.5u l=95u
+xrtrig9 trig8 trig9 vss rppd w=0.5u l=95u
+xrtrig10 trig9 trig10 vss rppd w=0.5u l=95u
+xrtrig11 trig10 trig11 vss rppd w=0.5u l=95u
+xrtrig12 trig11 trig12 vss rppd w=0.5u l=95u
+xrtrig13 trig12 trig13 vss rppd w=0.5u l=95u
+xrtrig14 trig13 trig14 vss rppd w=0.5u l=95u
+xrtrig15 trig14 trig15 vss rppd w=0.5u l=95u
+xrtrig16 trig15 trig16 vss rppd w=0.5u l=95u
+xrtrig17 trig16 trig17 vss rppd w=0.5u l=95u
+xrtrig18 trig17 trig18 vss rppd w=0.5u l=95u
+xrtrig19 trig18 trig19 vss rppd w=0.5u l=95u
+xrtrig20 trig19 trig vss rppd w=0.5u l=95u
 xctrig trig vss cap_cmim w=36u l=36u $ 1.95 pF, under the 75 um MIM limit in one piece
 
 * DRIVER CHAIN

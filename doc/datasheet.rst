@@ -133,7 +133,7 @@ Every pin but src carries the kit's diodevdd_2kv (pad to vdd) and diodevss_2kv (
 pad), drawn beside the pads as a cell of its own (protection). src is bonded to the
 paddle with vss, so no package zap lands between them. A series rppd separates each pad
 from the devices behind it, and an RC-triggered rail clamp (a 1200 um sg13_lv NMOS with a
-1.9 us trigger) holds vdd to vss.
+1.9 us trigger, drawn as the cell clamp) holds vdd to vss.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ from the devices behind it, and an RC-triggered rail clamp (a 1200 um sg13_lv NM
 
 Each figure is the highest over the zap's polarities and references (vss pins or vdd pin)
 over the whole discharge, to 1.5 us: 100 pF at 2 kV, 1.5 kohm and 7.5 uH, the die unpowered
-in its package, the core's blocks as schematics and the protection as extracted (row
+in its package, the core's blocks as schematics and the protection and clamp as extracted (row
 hbm_<pin>, the run named at the head of the electrical table). ``make -j4 hbm`` on the
 circuits of commit fbd9640 ran every zap at every corner. Its worst corner is ss_hot, where
 the clamp holds 2.09 V, the DC pins read 2.95 (tm0) to 3.02 V (imon) with vdet and imon just

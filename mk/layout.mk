@@ -33,3 +33,9 @@ build/pex/protection.spice: build/layout/protection.gds circuits/protection.spic
 	mkdir -p build/pex
 	$(KPEX) extract --pdk ihp-sg13g2 --threads 1 --gds $< --cell protection --schematic circuits/protection.spice \
 	  --2.5D --out-dir build/pex/protection --out-netlist $@ > build/pex/protection.log 2>&1 || { cat build/pex/protection.log; exit 1; }
+
+# RAIL CLAMP
+layout: build/layout/clamp.gds
+
+build/layout/clamp.gds: scripts/draw_clamp.py scripts/draw_core.py circuits/clamp.spice
+	$(PYTHON) scripts/draw_clamp.py --schematic circuits/clamp.spice --out $@

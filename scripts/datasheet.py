@@ -68,11 +68,11 @@ ROWS = [
     ("pad_diodes_rfin", "protection capacitance on rfin at 0 V (fF)", "at most 70 (own)", "max", "extracted"),
     ("pad_diodes_rfout", "protection capacitance on rfout at 0 V (fF)", "at most 70 (own)", "max", "extracted"),
     ("pad_diodes_tin", "protection capacitance on tin at 0 V (fF)", "at most 70 (own)", "max", "extracted"),
-    ("clamp_hbm_vdd", "vdd to vss in a 2 kV HBM zap from vdd, tt (V)", "at most 3.0 (own)", "max", "schematic"),
-    ("clamp_ramp", "rail clamp current on a 20 us supply ramp (mA)", "at most 10 (own)", "max", "schematic"),
-    ("clamp_leakage", "rail clamp current in operation (uA)", "at most 5 (own)", "max", "schematic"),
+    ("clamp_hbm_vdd", "vdd to vss in a 2 kV HBM zap from vdd, tt (V)", "at most 3.0 (own)", "max", "extracted"),
+    ("clamp_ramp", "rail clamp current on a 20 us supply ramp (mA)", "at most 10 (own)", "max", "extracted"),
+    ("clamp_leakage", "rail clamp current in operation (uA)", "at most 5 (own)", "max", "extracted"),
     *((f"hbm_{pin}", f"highest MOS voltage in 2 kV HBM zaps on {pin}, tt (V)", "at most 3.0 (own)", "max",
-       "schematic core, extracted protection") for pin in ("rfin", "rfout", "tin", "tm0", "iref", "vdet", "imon")),
+       "schematic core, extracted protection and clamp") for pin in ("rfin", "rfout", "tin", "tm0", "iref", "vdet", "imon")),
 ]
 
 

@@ -180,7 +180,8 @@ apart from the core by the stock OpenROAD flow (`make flow`, 140 by 140 um die).
 ESD diodes and series resistors are a drawn cell of their own, protection (449 by 43.5 um),
 drawn by `scripts/draw_protection.py` and extracted with KLayout-PEX as the project's own
 netlist, since Magic cannot extract the kit's ESD devices; it has its own configuration. The
-rail clamp is not drawn yet.
+rail clamp is a third drawn cell, clamp (89 by 126 um, `scripts/draw_clamp.py`), with its own
+configuration and its zap row.
 
 ![tauna_core](doc/layout.png)
 
@@ -200,8 +201,8 @@ in `signoff/pending`, which `make check` prints.
 |---|---|
 | `make` | installs the Python packages, builds the decoder netlist, draws the core and runs every bench at tt, side by side on the machine's cores |
 | `make check` | draws the core, runs the pytest tests and our own layout-rule measurement, then `signoff run` on every configuration in `signoff/` |
-| `make layout` | draws tauna_core and the protection cell into `build/layout/`, and extracts the protection with KLayout-PEX |
-| `make layout-rules` | measures LU.b and the wide-metal spacing on both drawn cells |
+| `make layout` | draws tauna_core, the protection and the clamp into `build/layout/`, and extracts the protection with KLayout-PEX |
+| `make layout-rules` | measures LU.b and the wide-metal spacing on the three drawn cells |
 | `make calibrate` | derives K from the tt loopback run into `tauna/calibration.toml` |
 | `make protection-cost` | the noise figure at 4 GHz and tt with and without the protection, outside CI |
 | `make -j4 hbm` | every HBM zap (the vdd zap and the 28 pin zaps) at every corner, outside CI; `make zap-rfin-pos-vss` one zap |
@@ -227,6 +228,6 @@ in `signoff/pending`, which `make check` prints.
 | benches/ | plain ngspice decks, one per measured figure group |
 | tauna/ | product Python: the gm/ID reader, the loopback converter, the compression point, the model fit, the logic and flow benches and our own layout-rule measurement |
 | scripts/ | the core's drawing and plot, the gm/ID sweep, the K derivation, the decoder netlist writer and the crossings table |
-| signoff/ | the sign-off configurations (the whole IP, the drawn core and the protection), the locked limits, the crossing corners and the pending list |
+| signoff/ | the sign-off configurations (the whole IP, the drawn core, the protection and the clamp), the locked limits, the crossing corners and the pending list |
 | tests/ | pytest tests, the project's own cases and the planted faults |
 | doc/ | the datasheet with its curves, design review, design notes, crossings and the layout plot |
