@@ -1448,7 +1448,7 @@ under one Metal1 gate line, and vdd and vss are TopMetal1 rails across the cell'
 width for the zap's 1.22 A. Only the rails were sized for that current: the vias, the source
 and drain sheets and the fingers' strips were not checked against a pulse rating, which the
 project's layout-rule script does not hold. On the whole IP with the extracted clamp
-(commit 08b8a9c's circuits with the clamp drawn) the 20 us ramp draws 1.31 mA at most
+(``signoff sim signoff/tauna.toml hbm_vdd powerup`` on commit e5af1d5) the 20 us ramp draws 1.31 mA at most
 (ss_hot).
 
 Pin protection
