@@ -1441,11 +1441,10 @@ the 20 us ramp draws 1.18 mA at most (ss_hot) and the clamp leaks 0.099 uA at mo
 
 The clamp is drawn as a cell of its own by scripts/draw_clamp.py and signed off through
 Magic in its own configuration. The 1900 um trigger resistor is 20 straight pieces of 95 um
-in series, in the schematic as in the drawing. Their 19 extra pairs of heads add about 0.3% to
-its 0.97 Mohm, worked from the kit's rppd model and not simulated; the zap reads 1.722 V at tt
-on the extracted clamp as on the schematic. The big NMOS is four kit cells of 30 fingers
-under one Metal1 gate line, and vdd and vss are TopMetal1 rails across the cell's 88.5 um
-width for the zap's 1.22 A. Only the rails were sized for that current: the vias, the source
+in series, in the schematic as in the drawing. The extra heads were not simulated apart; the
+zap reads 1.722 V at tt on the extracted clamp as on the schematic. The big NMOS is four kit
+cells of 30 fingers under one Metal1 gate line, and vdd and vss run as TopMetal1 rails across
+the whole cell for the zap's 1.22 A. Only the rails were sized for that current: the vias, the source
 and drain sheets and the fingers' strips were not checked against a pulse rating, which the
 project's layout-rule script does not hold. On the whole IP with the extracted clamp
 (``signoff sim signoff/tauna.toml hbm_vdd powerup`` on commit e5af1d5) the 20 us ramp draws 1.31 mA at most
