@@ -226,7 +226,7 @@ the coupling cancel in the ratio. Each reading must be taken after vdet settles,
 least 105 ns after the tone starts and 145 ns after the switch to the through
 setting on chip. The slowest corners settled to 1% of Vr - V0 in 101 and 135 ns (extracted,
 before the protection, design notes). A tester's own settling is far longer. Vr - V0 reads
-0.97 to 2.55 mV and Vt - V0 5.0 to 13.2 mV over the four corners (extracted, the run named at the
+0.96 to 2.54 mV and Vt - V0 5.0 to 13.2 mV over the four corners (extracted, the run named at the
 head of the electrical table). The crossings (doc/crossings.rst) were run before the
 protection, when they read down to 1.01 and 5.58 mV at fast transistors, 85 C and 1.14 V.
 

@@ -1585,3 +1585,13 @@ SIGNOFF PASS. The stages, from the times of the files that each one wrote:
 The HBM bench's 28 zaps at tt took 176 s of CPU in a run of their own (commit 5b662d5). The run's CPU time fell from 88 to 79
 CPU-minutes against commit 8ad7bce although the HBM and clamp benches joined; we did not
 split the run's CPU time by bench, so the cause was not found.
+
+The clamp then joined the whole IP as its extracted cell. ``.ci/run`` of commit 4e82306 in a
+fresh clone with an empty HOME, nothing else of ours running, passed in 1262 s on 8 cores,
+with 7961 s of user and 68 s of system CPU time, 134 CPU-minutes. Its four configurations ran
+side by side for 1163 s, the spec check of tauna for 1132 s. Magic extracts the clamp's
+120 fingers and 20 resistor pieces one by one, and every bench of the whole IP carries them:
+the loopback transients took 199 to 410 s each from their decks' times, against about 150 s
+before. The run stays inside 25 minutes and 150 CPU-minutes. Simulating the clamp from its
+schematic in the whole IP, with its drawing judged in its own configuration, is the lever if a
+later bench needs the room.
