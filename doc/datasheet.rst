@@ -79,7 +79,8 @@ Pins
 
 A biased neighbouring stage on rfin or rfout needs an external DC block. The supply must
 rise from 0 to vdd in 20 us or more: a faster ramp turns the rail clamp on (14.2 mA at tt
-and 20.6 mA at ss_hot for 10 us, against 1.18 mA at most for 20 us).
+and 20.6 mA at ss_hot for 10 us on the clamp's schematic, against 1.31 mA at most for 20 us on
+the drawn clamp).
 
 Package
 -------
