@@ -1595,3 +1595,19 @@ the loopback transients took 199 to 410 s each from their decks' times, against 
 before. The run stays inside 25 minutes and 150 CPU-minutes. Simulating the clamp from its
 schematic in the whole IP, with its drawing judged in its own configuration, is the lever if a
 later bench needs the room.
+
+Monitor mismatch after the protection joined
+--------------------------------------------
+
+With the protection in the whole IP the monitor's mismatch row missed: sample 6 read 88.9%
+against 90% (``.ci/run`` of commit c83a1c0, extracted), and the 20 samples spread with a
+sigma of 3.71% (``signoff sim signoff/tauna.toml monitor --corner tt --samples 20`` on commit
+80286ca, where the two trials below also ran). Before,
+the same row read 92.7 to 105.4% with a sigma of 3.16% (``.ci/run`` of commit 8ad7bce). The
+readings of each sample changed completely, not by a common shift, so the fixed-seed draws
+fell on the devices differently once the protection's extracted devices joined the netlist.
+Neither the imon resistor (500 or 100 ohm: 88.9 and 89.0% for that sample) nor the clamp
+(the same 20 readings without it) moved that sample. The cause is the monitor's one-finger
+M4, whose spread near 3.5% lets a set of 20 samples hold one reading past 10%. Widening M4
+changes the monitor's ratio and its place in M1's diffusion, so the row stays on the pending
+list with this figure until the monitor is redrawn.

@@ -173,15 +173,17 @@ and tin must be at 0 V DC in loopback.
 
 tauna_core holds every kit device of the IP: the cascode pair with the mirror and
 monitor in M1's row, the coupling and decoupling capacitors, the detector with its
-taps, the coupler and the pull-downs. It measures 225 by 245 um (55,125 um2, run C) and is
+taps, the coupler and the pull-downs. It measures 225 by 245 um (55,125 um2 in the .ci/run of commit b4b7a0f) and is
 drawn by `scripts/draw_core.py` from the kit's PCells (`make layout`), with
 `doc/layout.png` made from it by `scripts/plot_layout.py`. Lg, Lb and Lload stay
 lumped models outside it, in circuits/tauna.spice. The decoder is placed and routed
 apart from the core by the stock OpenROAD flow (`make flow`, 140 by 140 um die). The pads'
-ESD diodes and series resistors are a drawn cell of their own, protection (449 by 43.5 um),
+ESD diodes and series resistors are a drawn cell of their own, protection (469 by 43.5 um, 20,397 um2 in
+the .ci/run of commit b4b7a0f),
 drawn by `scripts/draw_protection.py` and extracted with KLayout-PEX as the project's own
 netlist, since Magic cannot extract the kit's ESD devices; it has its own configuration. The
-rail clamp is a third drawn cell, clamp (89 by 126 um, `scripts/draw_clamp.py`), with its own
+rail clamp is a third drawn cell, clamp (89 by 126 um, 11,179 um2 in
+the same run, `scripts/draw_clamp.py`), with its own
 configuration and its zap row.
 
 ![tauna_core](doc/layout.png)
