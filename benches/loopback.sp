@@ -32,11 +32,22 @@ ac lin 1 4g 4g
 let s21_ac_db = db(2 * v(rfout))
 print s21_ac_db
 
+* DETECTOR NOISE
+* Reference setting with the tone off, the state of V0. A tester's readings last milliseconds,
+* so the detector's flicker noise sets their spread, and the transient below carries none.
+alter voff_tm1 dc = 0
+noise v(vdet) vrf dec 10 1m 10meg
+setplot noise1
+wrdata vdet_noise.txt onoise_spectrum
+* Point 30 of the grid is 1 Hz
+let vdet_noise_1hz_uv = onoise_spectrum[30] * 1e6
+let vdet_noise_1hz_at = frequency[30]
+print vdet_noise_1hz_uv vdet_noise_1hz_at
+
 * READINGS
 * Windows of 8 tone periods. Vr starts 105 ns after the tone and Vt 145 ns after the
 * switch. At the slowest corners vdet settled to 1% of Vr - V0 in 101 ns after the tone
 * (ss_cold) and to 1% of Vr - V0 in 135 ns after the switch (ss_hot).
-alter voff_tm1 dc = 0
 tran 10p 258n 0 10p
 meas tran v0 avg v(vdet) from=1n to=3n
 meas tran vr avg v(vdet) from=108n to=110n

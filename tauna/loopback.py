@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tauna.benchlog import run_log
+from tauna.detector_noise import NoiseError, gain_sigma_db, measurements_needed, read_spectrum
 
 READINGS = ("v0", "vr", "vt", "s21_ac_db")
 CALIBRATION = Path(__file__).with_name("calibration.toml")
@@ -125,6 +126,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Convert loopback detector readings to gain.")
     parser.add_argument("--log", type=Path, help="ngspice log (default: $SIGNOFF_DIR/run.log)")
     parser.add_argument("--calibration", type=Path, default=CALIBRATION)
+    parser.add_argument("--noise", type=Path,
+                        help="vdet noise spectrum from the deck (default: vdet_noise.txt beside the log)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -134,12 +137,21 @@ def main(argv=None):
         readings = read_log(log)
         calibration = read_calibration(arguments.calibration)
         gain = gain_db(readings["v0"], readings["vr"], readings["vt"], calibration.k_db)
-    except LoopbackError as error:
-        print(f"loopback: error: {error}", file=sys.stderr)
+        error = gain - readings["s21_ac_db"]
+
+        # Spread of one measurement from the detector's noise, and the measurements to average
+        frequency, density = read_spectrum(arguments.noise or log.with_name("vdet_noise.txt"))
+        values = (frequency, density, readings["v0"], readings["vr"], readings["vt"])
+        count, _ = measurements_needed(*values, error)
+        sigma = gain_sigma_db(*values)
+    except (LoopbackError, NoiseError) as failure:
+        print(f"loopback: error: {failure}", file=sys.stderr)
         return 1
 
     print(f"gain_db = {gain:.4f}")
-    print(f"error_db = {gain - readings['s21_ac_db']:.4f}")
+    print(f"error_db = {error:.4f}")
+    print(f"noise_sigma_db = {sigma:.4f}")
+    print(f"measurements_to_average = {count}")
     return 0
 
 

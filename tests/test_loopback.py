@@ -206,9 +206,9 @@ def run_module(arguments, environment=None):
 
 def parse_output(stdout):
     lines = stdout.splitlines()
-    assert len(lines) == 2
+    assert len(lines) == 4
     names = [line.split(" = ")[0] for line in lines]
-    assert names == ["gain_db", "error_db"]
+    assert names == ["gain_db", "error_db", "noise_sigma_db", "measurements_to_average"]
     return [float(line.split(" = ")[1]) for line in lines]
 
 
@@ -217,35 +217,83 @@ def calibration(tmp_path):
     return write_calibration(tmp_path, 'k_db = 3.25\nscript = "scripts/derive_k.py"\nrun = "test"\n')
 
 
-def test_entry_point(calibration):
-    result = run_module(["--log", str(CASES / "loopback_tt.log"), "--calibration", str(calibration)])
+# A white vdet spectrum, for which one 20 ms reading has a variance of density^2 / (2 x 20 ms)
+# and the mean of N measurements 1/N of one's
+WHITE_DENSITY = 1.2e-4
+
+
+def white_sigma_db(readings, measurements=1):
+    reference = readings["vr"] - readings["v0"]
+    through = readings["vt"] - readings["v0"]
+    squares = (1 / reference - 1 / through) ** 2 + 1 / reference ** 2 + 1 / through ** 2
+    return 10 / math.log(10) * math.sqrt(WHITE_DENSITY ** 2 / 0.04 * squares / measurements)
+
+
+@pytest.fixture
+def spectrum(tmp_path):
+    path = tmp_path / "white_noise.txt"
+    path.write_text("".join(f"{10.0 ** (exponent / 10):.6e} {WHITE_DENSITY:.6e}\n"
+                            for exponent in range(-30, 71)))
+    return path
+
+
+def test_entry_point(calibration, spectrum):
+    result = run_module(["--log", str(CASES / "loopback_tt.log"), "--calibration", str(calibration),
+                         "--noise", str(spectrum)])
     assert result.returncode == 0, result.stderr
-    gain, error = parse_output(result.stdout)
+    gain, error, sigma, count = parse_output(result.stdout)
     assert gain == pytest.approx(ratio_db(TT_LOG) + 3.25, abs=1e-4)
     assert error == pytest.approx(ratio_db(TT_LOG) + 3.25 - TT_LOG["s21_ac_db"], abs=1e-4)
+    assert sigma == pytest.approx(white_sigma_db(TT_LOG), rel=2e-3)
+    margin = 2 - abs(error)
+    assert count == math.ceil((3 * white_sigma_db(TT_LOG) / margin) ** 2)
+    assert count > 1
 
 
-def test_entry_point_reads_signoff_dir(tmp_path, calibration):
+def test_entry_point_reads_signoff_dir(tmp_path, calibration, spectrum):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    shutil.copy(CASES / "loopback_tt.log", folder / "run.log")
+    shutil.copy(spectrum, folder / "vdet_noise.txt")
+    result = run_module(["--calibration", str(calibration)], {"SIGNOFF_DIR": str(folder)})
+    assert result.returncode == 0, result.stderr
+    gain, _, sigma, _ = parse_output(result.stdout)
+    assert gain == pytest.approx(ratio_db(TT_LOG) + 3.25, abs=1e-4)
+    assert sigma == pytest.approx(white_sigma_db(TT_LOG), rel=2e-3)
+
+
+def test_entry_point_needs_the_spectrum_beside_the_log(tmp_path, calibration):
     folder = tmp_path / "run"
     folder.mkdir()
     shutil.copy(CASES / "loopback_tt.log", folder / "run.log")
     result = run_module(["--calibration", str(calibration)], {"SIGNOFF_DIR": str(folder)})
-    assert result.returncode == 0, result.stderr
-    gain, _ = parse_output(result.stdout)
-    assert gain == pytest.approx(ratio_db(TT_LOG) + 3.25, abs=1e-4)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "cannot read noise spectrum" in result.stderr
 
 
-def test_entry_point_uses_committed_calibration():
-    result = run_module(["--log", str(CASES / "loopback_tt.log")])
+def test_entry_point_fails_on_garbled_spectrum(tmp_path, calibration):
+    garbled = tmp_path / "vdet_noise.txt"
+    garbled.write_text("1.0e+00 1.2e-04\n1.0e+01 nan\n")
+    result = run_module(["--log", str(CASES / "loopback_tt.log"), "--calibration", str(calibration),
+                         "--noise", str(garbled)])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not finite" in result.stderr
+
+
+def test_entry_point_uses_committed_calibration(spectrum):
+    result = run_module(["--log", str(CASES / "loopback_tt.log"), "--noise", str(spectrum)])
     assert result.returncode == 0, result.stderr
-    gain, _ = parse_output(result.stdout)
+    gain, *_ = parse_output(result.stdout)
     assert gain == pytest.approx(ratio_db(TT_LOG) + read_calibration().k_db, abs=1e-4)
 
 
 @pytest.mark.parametrize("log", ["loopback_missing_vt.log", "loopback_garbled.log",
                                  "loopback_failed_measure.log", "absent.log"])
-def test_entry_point_fails_on_bad_log(calibration, log):
-    result = run_module(["--log", str(CASES / log), "--calibration", str(calibration)])
+def test_entry_point_fails_on_bad_log(calibration, spectrum, log):
+    result = run_module(["--log", str(CASES / log), "--calibration", str(calibration),
+                         "--noise", str(spectrum)])
     assert result.returncode != 0
     assert result.stdout == ""
     assert "loopback: error:" in result.stderr
@@ -273,7 +321,7 @@ def run_derive(arguments):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def test_derive_k_round_trip(tmp_path):
+def test_derive_k_round_trip(tmp_path, spectrum):
     out = tmp_path / "calibration.toml"
     label = 'signoff sim tauna loopback --corner tt, "first" \\ run'
     result = run_derive([str(CASES / "loopback_tt.log"), "--run", label, "--out", str(out)])
@@ -284,9 +332,10 @@ def test_derive_k_round_trip(tmp_path):
     assert data["script"] == "scripts/derive_k.py"
     assert data["run"] == label
 
-    check = run_module(["--log", str(CASES / "loopback_tt.log"), "--calibration", str(out)])
+    check = run_module(["--log", str(CASES / "loopback_tt.log"), "--calibration", str(out),
+                        "--noise", str(spectrum)])
     assert check.returncode == 0, check.stderr
-    gain, error = parse_output(check.stdout)
+    gain, error, *_ = parse_output(check.stdout)
     assert gain == pytest.approx(TT_LOG["s21_ac_db"], abs=1e-4)
     assert error == pytest.approx(0.0, abs=1e-4)
 
