@@ -109,7 +109,10 @@ wire part of the output match.
      -
    * - src
      - one wire, 0.7 nH, to the grounded paddle
-     - 0.6 and 0.8 nH: S21 and S11 rows at every corner
+     - 0.6 and 0.8 nH: S21 and S11 rows at the four corners on the first loss law. At
+       0.8 nH S21 fails the 8 dB row at ss_hot on the constant-Q law, and at 85 C and
+       1.14 V with slow transistors and best-case passives on both laws or with fast
+       transistors on the constant-Q law
    * - vss
      - two down-bonds of 0.7 nH to the paddle (0.35 nH)
      - one down-bond (0.7 nH): K row at every corner

@@ -491,3 +491,28 @@ protection (E1, E2, E4) has since been built; the gain step (E3, E5) has not.
      - The gain pin may switch between symbols, and S21 settles within 0.5 dB 60 ns
        after the edge (a gate line of about 11 ns).
      - Planned: a gain-change transient at tt with a 4 GHz tone.
+
+Gaps found on the die with its protection
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - minor
+     - The detector's flicker noise, which no transient shows, spreads one loopback
+       measurement by about 1 dB at ss_hot.
+     - The datasheet states one measurement's sigma and the measurements to average.
+     - Stated rows loopback_noise_sigma and loopback_noise_measurements.
+   * - L2
+     - minor
+     - The documents claimed S21 with the 0.8 nH source wire everywhere; x_ss_hot_bcs
+       reads 7.72 dB on the constant-Q law.
+     - Claims narrowed to the rows run, and the case listed.
+     - signoff/pending, crossing_s21_lbond.
