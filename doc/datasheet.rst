@@ -234,6 +234,20 @@ before the protection, design notes). A tester's own settling is far longer. Vr 
 head of the electrical table). The crossings (doc/crossings.rst) were run before the
 protection, when they read down to 1.01 and 5.58 mV at fast transistors, 85 C and 1.14 V.
 
+The readings carry the flicker noise of the detector device and its bias replica, 116 to
+137 uV/rtHz at 1 Hz on vdet over the four corners (reference setting, tone off). We take
+each reading as a 20 ms average, with the readings starting 50 ms apart in the order V0,
+Vr, Vt. One such measurement gives the gain with a standard deviation of 1.03 dB at
+ss_hot, the worst corner, where the error after calibration is 0.37 dB. The tester
+therefore repeats the measurement 4 times back to back and takes the gain from the means
+of the 4 readings of each kind. The standard deviation then falls to 0.51 dB at ss_hot,
+and the error plus three standard deviations stays within 2 dB at every corner (1.90 dB
+at ss_hot). tt needs 2 measurements, ss_cold and ff_cold one. The figures come from .noise
+at vdet in the loopback bench, integrated over the readings' windows (rows
+loopback_noise_sigma and loopback_noise_measurements of the run named at the head of the
+electrical table, and tauna/detector_noise.py on that run's ss_hot spectrum for the mean
+of 4). The noise with the tone on and in the through setting is taken as that of V0.
+
 Electrical characteristics
 --------------------------
 

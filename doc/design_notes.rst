@@ -1596,6 +1596,14 @@ before. The run stays inside 25 minutes and 150 CPU-minutes. Simulating the clam
 schematic in the whole IP, with its drawing judged in its own configuration, is the lever if a
 later bench needs the room.
 
+``.ci/run`` of commit 73ffc8e in a fresh clone with an empty HOME passed in 1977 s on 8 cores,
+over the 25-minute budget, with the spec check of tauna at 1796 s. Its 24 loopback transients
+took 418 to 546 s each from their folders' times, against 199 to 410 s in the run of commit
+4e82306, and the HBM zaps ran behind them. The loopback deck's .noise run, new in that commit,
+is not the cause: the tt deck of that run took 342 s with it and 355 s without it, the two run
+side by side here. We did not find why the transients ran slower, and the run's CPU time was
+not measured. The budget stays open on the pending list (ci_time).
+
 Monitor mismatch after the protection joined
 --------------------------------------------
 
