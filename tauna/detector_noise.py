@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tauna.readings import LoopbackError, differences
+
 # TESTER READINGS
 # One power-line cycle at 50 Hz per reading, and readings starting 50 ms apart, in the order
 # V0, Vr, Vt. A measurement is those three readings; repeated measurements follow back to back.
@@ -20,7 +22,7 @@ CHUNK = 8192
 DB_PER_NEPER = 10 / math.log(10)
 
 
-class NoiseError(ValueError):
+class NoiseError(LoopbackError):
     pass
 
 
@@ -121,11 +123,7 @@ def window_variance(frequency, density, weights, starts, aperture=APERTURE, repe
 
 def gain_weights(v0, vr, vt):
     """dG (dB) per volt on each of V0, Vr and Vt for G = 10 log10((Vt - V0) / (Vr - V0))."""
-    reference = vr - v0
-    through = vt - v0
-    if reference == 0 or through == 0 or (reference > 0) != (through > 0):
-        raise NoiseError(f"vr - v0 ({reference:.6g} V) and vt - v0 ({through:.6g} V) "
-                         "must both be non-zero and of one sign")
+    reference, through = differences(v0, vr, vt)
     return DB_PER_NEPER * np.array([1 / reference - 1 / through, -1 / reference, 1 / through])
 
 

@@ -1,6 +1,5 @@
 import argparse
 import math
-import numbers
 import re
 import sys
 import tomllib
@@ -8,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tauna.benchlog import run_log
-from tauna.detector_noise import NoiseError, gain_sigma_db, measurements_needed, read_spectrum
+from tauna.detector_noise import gain_sigma_db, measurements_needed, read_spectrum
+from tauna.readings import LoopbackError, differences, finite
 
 READINGS = ("v0", "vr", "vt", "s21_ac_db")
 CALIBRATION = Path(__file__).with_name("calibration.toml")
@@ -19,10 +19,6 @@ FAILED_MEASURE = re.compile(r"^\s*\.meas\w*\s+\w+\s+(" + "|".join(READINGS) + r"
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 
-class LoopbackError(ValueError):
-    pass
-
-
 @dataclass(frozen=True)
 class Calibration:
     k_db: float
@@ -30,25 +26,8 @@ class Calibration:
     run: str
 
 
-def finite(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise LoopbackError(f"{name} must be a number, got {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise LoopbackError(f"{name} is not finite ({value})")
-    return value
-
-
 def power_ratio(v0, vr, vt):
-    v0 = finite("v0", v0)
-    vr = finite("vr", vr)
-    vt = finite("vt", vt)
-    reference = vr - v0
-    through = vt - v0
-    # The detector may move vdet either way with power, but both readings move alike.
-    if reference == 0 or through == 0 or (reference > 0) != (through > 0):
-        raise LoopbackError(f"vr - v0 ({reference:.6g} V) and vt - v0 ({through:.6g} V) "
-                            "must both be non-zero and of one sign")
+    reference, through = differences(v0, vr, vt)
     return through / reference
 
 
@@ -144,7 +123,7 @@ def main(argv=None):
         values = (frequency, density, readings["v0"], readings["vr"], readings["vt"])
         count, _ = measurements_needed(*values, error)
         sigma = gain_sigma_db(*values)
-    except (LoopbackError, NoiseError) as failure:
+    except LoopbackError as failure:
         print(f"loopback: error: {failure}", file=sys.stderr)
         return 1
 

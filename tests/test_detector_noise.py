@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from tauna.readings import LoopbackError
 from tauna.detector_noise import (APERTURE, DB_PER_NEPER, SPACING, NoiseError, gain_sigma_db,
                                   gain_weights, measurements_needed, read_spectrum, window_variance)
 
@@ -161,7 +162,7 @@ def test_count_is_bounded():
 
 @pytest.mark.parametrize("vr, vt", [(V0, VT), (VR, V0), (V0 + 1e-3, VT), (V0 - 1e-3, V0 + 1e-3)])
 def test_readings_that_do_not_move_alike(vr, vt):
-    with pytest.raises(NoiseError, match="of one sign"):
+    with pytest.raises(LoopbackError, match="of one sign"):
         gain_weights(V0, vr, vt)
 
 
