@@ -50,7 +50,7 @@ which are missed at every locked corner too. That run predates the protection ce
 On the current die the S21 row with the source wire at 0.8 nH fails at x_ss_hot_bcs
 (7.892 dB on the first law, 7.719 dB on the constant-Q law) and at x_ff_hot_lv on
 the constant-Q law (7.895 dB), and it is listed in signoff/pending (sparam bench,
-``signoff sim`` with ``--at lbond=0.8n`` on commit e5a2c69's circuits). In the run on
+``signoff sim`` with ``--at lbond=0.8n`` on commit e5a2c69's circuits, extracted). In the run on
 commit 53a1cf2 the lowest S21 is 8.64 dB at x_ss_hot_bcs, and K is at least 1.19
 with vss on one down-bond. The loopback figures:
 

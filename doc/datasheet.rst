@@ -246,7 +246,8 @@ at ss_hot). tt needs 2 measurements, ss_cold and ff_cold one. The figures come f
 at vdet in the loopback bench, integrated over the readings' windows (rows
 loopback_noise_sigma and loopback_noise_measurements of the run named at the head of the
 electrical table, and tauna/detector_noise.py on that run's ss_hot spectrum for the mean
-of 4). The noise with the tone on and in the through setting is taken as that of V0.
+of 4). All of them are extracted. The noise with the tone on and in the through setting
+is taken as that of V0.
 
 Electrical characteristics
 --------------------------

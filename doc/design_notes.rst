@@ -45,6 +45,9 @@ Control-block traps in ngspice
   after an ``.ac`` run. The supply is copied into a control variable right after
   ``op``.
 - A one-point ``.ac`` gives a scalar, and indexing it with ``[0]`` is an error.
+- After ``noise`` the current plot holds the integrated noise, so ``onoise_spectrum`` is
+  not found there. The loopback deck first sets the plot to ``noise1``, which holds the
+  spectrum.
 
 Detector polarity
 -----------------
@@ -1619,3 +1622,19 @@ Neither the imon resistor (500 or 100 ohm: 88.9 and 89.0% for that sample) nor t
 M4, whose spread near 3.5% lets a set of 20 samples hold one reading past 10%. Widening M4
 changes the monitor's ratio and its place in M1's diffusion, so the row stays on the pending
 list with this figure until the monitor is redrawn.
+
+Source wire at 0.8 nH at the crossings
+--------------------------------------
+
+With the protection in place, S21 with the source wire at 0.8 nH misses 8 dB at two
+crossings. We ran the sparam bench with ``signoff sim`` and ``--at lbond=0.8n`` on the
+circuits of commit e5a2c69, with the core, protection and clamp extracted. It reads
+7.892 dB at x_ss_hot_bcs on the first law, and 7.719 dB there and 7.895 dB at x_ff_hot_lv
+on the constant-Q law. ss_hot on the constant-Q law reads 7.852 dB. The extra 0.1 nH of
+degeneration costs about 0.55 dB at 4 GHz (9.449 to 8.903 dB at x_ss_hot_bcs), and the
+hot corners at 1.14 V start with the least gain. The constant-Q law's larger loss above
+the band takes 0.15 to 0.17 dB more. The CI row on the first law holds at the four
+corners, down to 8.029 dB at ss_hot (``.ci/run`` of commit 73ffc8e). The specification's
+S21 row holds on the stated 0.7 nH wire, so the case is not mended. The datasheet keeps
+its spread claim to the rows run, and the case stays on the pending list
+(crossing_s21_lbond).

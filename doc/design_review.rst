@@ -507,12 +507,13 @@ Gaps found on the die with its protection
    * - L1
      - minor
      - The detector's flicker noise, which no transient shows, spreads one loopback
-       measurement by about 1 dB at ss_hot.
+       measurement by 1.03 dB at ss_hot (extracted, ``.ci/run`` of 73ffc8e).
      - The datasheet states one measurement's sigma and the measurements to average.
      - Stated rows loopback_noise_sigma and loopback_noise_measurements.
    * - L2
      - minor
-     - The documents claimed S21 with the 0.8 nH source wire everywhere; x_ss_hot_bcs
-       reads 7.72 dB on the constant-Q law.
+     - The documents claimed S21 with the 0.8 nH source wire everywhere. x_ss_hot_bcs
+       reads 7.72 dB on the constant-Q law (extracted, circuits of e5a2c69).
      - Claims narrowed to the rows run, and the case listed.
-     - signoff/pending, crossing_s21_lbond.
+     - signoff/pending, crossing_s21_lbond; design notes, source wire at 0.8 nH at
+       the crossings.
