@@ -1604,8 +1604,11 @@ over the 25-minute budget, with the spec check of tauna at 1796 s. Its 24 loopba
 took 418 to 546 s each from their folders' times, against 199 to 410 s in the run of commit
 4e82306, and the HBM zaps ran behind them. The loopback deck's .noise run, new in that commit,
 is not the cause: the tt deck of that run took 342 s with it and 355 s without it, the two run
-side by side here. We did not find why the transients ran slower, and the run's CPU time was
-not measured. The budget stays open on the pending list (ci_time).
+side by side here. ``.ci/run`` of commit e3999e5, the same way, passed in 1766 s with
+12643 s of user and 102 s of system CPU time, 212 CPU-minutes against the 150 of the budget,
+the spec check of tauna at 1571 s and the loopback transients at 354 to 470 s each. We did not
+find why the transients ran slower than in the run of commit 4e82306. Both budgets stay open on
+the pending list (ci_time).
 
 Monitor mismatch after the protection joined
 --------------------------------------------
